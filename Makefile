@@ -22,8 +22,8 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist -N $*.spice $<
-	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build/netlist build/signoff build/xschem-home

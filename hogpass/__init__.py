@@ -1,0 +1,1 @@
+"""Hogpass measurement and bench code."""

@@ -60,23 +60,23 @@ C {lab_pin.sym} 1180 100 0 0 {name=l30 lab=outn}
 C {lab_pin.sym} 1220 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l32 lab=vss}
 T {cross-coupled, n to p} 1480 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MXPP W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MXPP W=2.8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l33 lab=vf}
 C {lab_pin.sym} 1480 -100 0 0 {name=l34 lab=outn}
 C {lab_pin.sym} 1520 -70 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 1520 -100 0 1 {name=l36 lab=vf}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 100 0 0 {name=MXNP W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 100 0 0 {name=MXNP W=0.7 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l37 lab=outp}
 C {lab_pin.sym} 1480 100 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1520 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1520 100 0 1 {name=l40 lab=vss}
 T {cross-coupled, p to n} 1780 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -100 0 0 {name=MXPN W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -100 0 0 {name=MXPN W=2.8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 1 {name=l41 lab=vf}
 C {lab_pin.sym} 1780 -100 0 0 {name=l42 lab=outp}
 C {lab_pin.sym} 1820 -70 0 1 {name=l43 lab=outn}
 C {lab_pin.sym} 1820 -100 0 1 {name=l44 lab=vf}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 100 0 0 {name=MXNN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 100 0 0 {name=MXNN W=0.7 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 1780 100 0 0 {name=l46 lab=outp}
 C {lab_pin.sym} 1820 130 0 1 {name=l47 lab=vss}

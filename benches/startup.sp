@@ -1,0 +1,110 @@
+Bias start-up, slow supply ramp against an enable edge
+
+.param tramp=100u tedge=150u tstop=250u
+.param tavg=10u
+
+* Slow ramp, en tied to the ramping supply
+vramp ramp 0 pwl(0 0 {tramp} {vdd})
+vcell1 ramp vdd1 0
+xramp vdd1 0 vdd1 nbias1 pbias1 bias
+
+* Mirror loads of the ramp instance
+xnload1a drain1a nbias1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xnload1b drain1b nbias1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xnload1c drain1c nbias1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xnload1d drain1d nbias1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+vnsense1a ramp drain1a 0
+vnsense1b ramp drain1b 0
+vnsense1c ramp drain1c 0
+vnsense1d ramp drain1d 0
+xpload1a source1a pbias1 ramp ramp sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xpload1b source1b pbias1 ramp ramp sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xpload1c source1c pbias1 ramp ramp sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xpload1d source1d pbias1 ramp ramp sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+vpsense1a source1a 0 0
+vpsense1b source1b 0 0
+vpsense1c source1c 0 0
+vpsense1d source1d 0 0
+
+* Supply up from the start, en edge later
+vsupply supply 0 {vdd}
+vcell2 supply vdd2 0
+venable enable 0 pwl(0 0 {tedge} 0 {tedge+2n} {vdd})
+renable enable en2 100
+xedge vdd2 0 en2 nbias2 pbias2 bias
+
+* Mirror loads of the edge instance
+xnload2a drain2a nbias2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xnload2b drain2b nbias2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xnload2c drain2c nbias2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xnload2d drain2d nbias2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+vnsense2a supply drain2a 0
+vnsense2b supply drain2b 0
+vnsense2c supply drain2c 0
+vnsense2d supply drain2d 0
+xpload2a source2a pbias2 supply supply sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xpload2b source2b pbias2 supply supply sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xpload2c source2c pbias2 supply supply sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xpload2d source2d pbias2 supply supply sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+vpsense2a source2a 0 0
+vpsense2b source2b 0 0
+vpsense2c source2c 0 0
+vpsense2d source2d 0 0
+
+.control
+set num_threads=1
+save i(vcell1) i(vcell2) i(vnsense1a) i(vnsense1b) i(vnsense1c) i(vnsense1d)
++ i(vpsense1a) i(vpsense1b) i(vpsense1c) i(vpsense1d) i(vnsense2a) i(vnsense2b) i(vnsense2c)
++ i(vnsense2d) i(vpsense2a) i(vpsense2b) i(vpsense2c) i(vpsense2d) v(enable)
+
+* Run both instances together
+tran 10n 250u 0 100n
+
+* Sum what each instance delivers to its loads
+let nsum1 = i(vnsense1a) + i(vnsense1b) + i(vnsense1c) + i(vnsense1d)
+let psum1 = i(vpsense1a) + i(vpsense1b) + i(vpsense1c) + i(vpsense1d)
+let nsum2 = i(vnsense2a) + i(vnsense2b) + i(vnsense2c) + i(vnsense2d)
+let psum2 = i(vpsense2a) + i(vpsense2b) + i(vpsense2c) + i(vpsense2d)
+let total1 = nsum1 + psum1
+let total2 = nsum2 + psum2
+
+* Average over the end of the run
+meas tran ramp_total avg total1 from=240u to=250u
+meas tran edge_total avg total2 from=240u to=250u
+meas tran edge_nsum avg nsum2 from=240u to=250u
+meas tran edge_psum avg psum2 from=240u to=250u
+meas tran edge_cell avg i(vcell2) from=240u to=250u
+
+* Power-down current of the edge instance before its enable
+meas tran edge_off avg i(vcell2) from=110u to=145u
+
+* Find when the edge instance enters a 1 % band for good
+meas tran enable_high max v(enable)
+let enable_half = enable_high / 2
+meas tran edge_time when v(enable)=enable_half rise=1
+let band = abs(total2 - edge_total) / edge_total - 0.01
+meas tran edge_settled when band=0 fall=last
+
+* Report, and void the run when an instance is dead because a ratio of leakages proves nothing
+let ramp_ua = 1e6 * ramp_total / 8
+let ibias_ratio = ramp_total / edge_total
+let ibias_ua = 1e6 * edge_total / 8
+let inbias_ua = 1e6 * edge_nsum / 4
+let ipbias_ua = 1e6 * edge_psum / 4
+let icell_ua = 1e6 * edge_cell
+let ioff_na = 1e9 * edge_off
+let bias_wake_ns = 1e9 * (edge_settled - edge_time)
+if ramp_ua < 1 or ibias_ua < 1
+  echo "Error: an instance delivers under 1 uA a copy, so it never started"
+end
+echo "ibias_ratio = $&ibias_ratio"
+echo "ramp_ua = $&ramp_ua"
+echo "ibias_ua = $&ibias_ua"
+echo "inbias_ua = $&inbias_ua"
+echo "ipbias_ua = $&ipbias_ua"
+echo "icell_ua = $&icell_ua"
+echo "ioff_na = $&ioff_na"
+echo "bias_wake_ns = $&bias_wake_ns"
+.endc
+
+.end

@@ -1,7 +1,6 @@
 Bias start-up, slow supply ramp against an enable edge
 
-.param tramp=100u tedge=150u tstop=250u
-.param tavg=10u
+.param tramp=100u tedge=150u
 
 * Slow ramp, en tied to the ramping supply
 vramp ramp 0 pwl(0 0 {tramp} {vdd})
@@ -25,6 +24,10 @@ vpsense1a source1a 0 0
 vpsense1b source1b 0 0
 vpsense1c source1c 0 0
 vpsense1d source1d 0 0
+
+* Estimated routing to the consumers
+cwiren1 nbias1 0 100f
+cwirep1 pbias1 ramp 100f
 
 * Supply up from the start, en edge later
 vsupply supply 0 {vdd}
@@ -51,11 +54,18 @@ vpsense2b source2b 0 0
 vpsense2c source2c 0 0
 vpsense2d source2d 0 0
 
+* Estimated routing to the consumers
+cwiren2 nbias2 0 100f
+cwirep2 pbias2 supply 100f
+
 .control
 set num_threads=1
-save i(vcell1) i(vcell2) i(vnsense1a) i(vnsense1b) i(vnsense1c) i(vnsense1d)
-+ i(vpsense1a) i(vpsense1b) i(vpsense1c) i(vpsense1d) i(vnsense2a) i(vnsense2b) i(vnsense2c)
-+ i(vnsense2d) i(vpsense2a) i(vpsense2b) i(vpsense2c) i(vpsense2d) v(enable)
+save v(ramp) v(enable) i(vcell1) i(vcell2)
++ i(vnsense1a) i(vnsense1b) i(vnsense1c) i(vnsense1d) i(vpsense1a) i(vpsense1b) i(vpsense1c) i(vpsense1d)
++ i(vnsense2a) i(vnsense2b) i(vnsense2c) i(vnsense2d) i(vpsense2a) i(vpsense2b) i(vpsense2c) i(vpsense2d)
+
+* Probe the start-up branch by the schematic's device names
+save v(nbias2) v(pbias2) v(xedge.core) v(xedge.degen) v(xedge.kick) @m.xedge.xm9.msky130_fd_pr__pfet_01v8[id] @m.xedge.xm13.msky130_fd_pr__nfet_01v8[id]
 
 * Run both instances together
 tran 10n 250u 0 100n
@@ -74,9 +84,20 @@ meas tran edge_total avg total2 from=240u to=250u
 meas tran edge_nsum avg nsum2 from=240u to=250u
 meas tran edge_psum avg psum2 from=240u to=250u
 meas tran edge_cell avg i(vcell2) from=240u to=250u
+meas tran edge_pullup avg @m.xedge.xm9.msky130_fd_pr__pfet_01v8[id] from=240u to=250u
+meas tran edge_injector avg @m.xedge.xm13.msky130_fd_pr__nfet_01v8[id] from=240u to=250u
+meas tran edge_kick avg v(xedge.kick) from=240u to=250u
+meas tran nbias_v avg v(nbias2) from=240u to=250u
+meas tran pbias_v avg v(pbias2) from=240u to=250u
+meas tran core_v avg v(xedge.core) from=240u to=250u
+meas tran edge_degen avg v(xedge.degen) from=240u to=250u
 
-* Power-down current of the edge instance before its enable
+* Take the power-down current before the enable edge
 meas tran edge_off avg i(vcell2) from=110u to=145u
+
+* Find the supply at which the ramp instance reaches half its current
+let ramp_half = ramp_total / 2
+meas tran ramp_half_v find v(ramp) when total1=ramp_half rise=1
 
 * Find when the edge instance enters a 1 % band for good
 meas tran enable_high max v(enable)
@@ -85,18 +106,26 @@ meas tran edge_time when v(enable)=enable_half rise=1
 let band = abs(total2 - edge_total) / edge_total - 0.01
 meas tran edge_settled when band=0 fall=last
 
-* Report, and void the run when an instance is dead because a ratio of leakages proves nothing
-let ramp_ua = 1e6 * ramp_total / 8
+* Convert to per-copy currents
 let ibias_ratio = ramp_total / edge_total
+let ramp_ua = 1e6 * ramp_total / 8
 let ibias_ua = 1e6 * edge_total / 8
 let inbias_ua = 1e6 * edge_nsum / 4
 let ipbias_ua = 1e6 * edge_psum / 4
 let icell_ua = 1e6 * edge_cell
 let ioff_na = 1e9 * edge_off
+let istartup_na = 1e9 * abs(edge_pullup)
+let iinjector_pa = 1e12 * abs(edge_injector)
+let kick_mv = 1e3 * edge_kick
+let degen_mv = 1e3 * edge_degen
 let bias_wake_ns = 1e9 * (edge_settled - edge_time)
+
+* Void the run when an instance never started, because a ratio of two leakages can pass
 if ramp_ua < 1 or ibias_ua < 1
   echo "Error: an instance delivers under 1 uA a copy, so it never started"
 end
+
+* Report
 echo "ibias_ratio = $&ibias_ratio"
 echo "ramp_ua = $&ramp_ua"
 echo "ibias_ua = $&ibias_ua"
@@ -104,6 +133,11 @@ echo "inbias_ua = $&inbias_ua"
 echo "ipbias_ua = $&ipbias_ua"
 echo "icell_ua = $&icell_ua"
 echo "ioff_na = $&ioff_na"
+echo "istartup_na = $&istartup_na"
+echo "iinjector_pa = $&iinjector_pa"
+echo "kick_mv = $&kick_mv"
+echo "degen_mv = $&degen_mv"
+echo "ramp_half_v = $&ramp_half_v"
 echo "bias_wake_ns = $&bias_wake_ns"
 .endc
 

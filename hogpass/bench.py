@@ -44,8 +44,8 @@ def code_sources():
     return "\n".join(lines)
 
 
-def testbench(title, enable="dc {vdd}", input_p="dc 0 ac 0.5", input_n="dc 0 ac -0.5", driver_cm="ecm drive_cm 0 vcm 0 1",
-              extra=""):
+def testbench(title, enable="dc {vdd}", input_p="dc 0 ac 0.5", input_n="dc 0 ac -0.5", second_p="dc 0", second_n="dc 0",
+              driver_cm="ecm drive_cm 0 vcm 0 1", extra=""):
     """The macro between a 100 ohm differential driver whose common mode follows vcm and 100 fF a side."""
     header, netlist = signoff_files()
     return f"""* {title}
@@ -64,8 +64,10 @@ xdut vdd 0 en inp inn outp outn vcm fc0 fc1 fc2 fc3 fc4 q0 q1 q2 q3 q4 hogpass
 
 * driver
 {driver_cm}
-vinp drive_p drive_cm {input_p}
-vinn drive_n drive_cm {input_n}
+vinp drive_p1 drive_cm {input_p}
+vinn drive_n1 drive_cm {input_n}
+vsecondp drive_p drive_p1 {second_p}
+vsecondn drive_n drive_n1 {second_n}
 rinp drive_p inp 50
 rinn drive_n inn 50
 

@@ -1,0 +1,42 @@
+"""The whole macro from enable: passband tone against its 1 GHz alias."""
+
+from hogpass import bench, measure
+
+PASS_HZ = 50e6
+ALIAS_HZ = 1e9
+PEAK_V = 0.0375
+ENABLE_S = 10e-9
+TONES_S = 2.0e-6
+PERIODS = 5
+
+
+def run():
+    tone = f"sin(0 {PEAK_V} {PASS_HZ:g} {TONES_S:g})"
+    alias = f"sin(0 {PEAK_V} {ALIAS_HZ:g} {TONES_S:g})"
+    tone_n = f"sin(0 {-PEAK_V} {PASS_HZ:g} {TONES_S:g})"
+    alias_n = f"sin(0 {-PEAK_V} {ALIAS_HZ:g} {TONES_S:g})"
+
+    # en is high for the trim's operating points and rises at 10 ns in the transient
+    macro = bench.open_macro(
+        "function",
+        enable=f"dc {{vdd}} pwl(0 0 {ENABLE_S:g} 0 {ENABLE_S + 1e-9:g} {{vdd}})",
+        input_p=f"dc 0 ac 0.5 {tone}",
+        input_n=f"dc 0 ac -0.5 {tone_n}",
+        second_p=f"dc 0 {alias}",
+        second_n=f"dc 0 {alias_n}")
+    point = bench.trim(macro)
+    macro.set_codes(point.fc_code, point.q_code)
+
+    # from enable, tones after the wake-up time, five passband periods kept
+    stop = TONES_S + (1 + PERIODS) / PASS_HZ
+    macro.session.run(f"tran 50p {stop:g} {TONES_S + 1 / PASS_HZ - 1e-9:g} 50p")
+    time = macro.session.vector("time").real
+    output = (macro.session.vector("outp") - macro.session.vector("outn")).real
+    rejection = measure.rejection_db(time, output, PASS_HZ, ALIAS_HZ, periods=PERIODS)
+    bench.report({"rejection_db": rejection,
+                  "pass_tone_mv": measure.tone_amplitude(time, output, PASS_HZ, periods=PERIODS) * 1e3,
+                  "fc_code": point.fc_code, "q_code": point.q_code})
+
+
+if __name__ == "__main__":
+    bench.main(run)

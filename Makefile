@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists venv macro test clean
+.PHONY: all netlists venv macro unit-test signoff test clean
 
 all: macro
 
@@ -24,6 +24,22 @@ build/netlist/%.spice: cells/%.sch
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Trim the macro at tt and print its figures
+macro: venv netlists
+	signoff sim signoff/hogpass.toml tune --corner tt --out build/signoff/macro
+	signoff sim signoff/hogpass.toml function --corner tt --out build/signoff/macro
+
+unit-test: venv
+	$(PYTHON) -m pytest -q tests
+
+# Run every check, print what is still pending, and fail on SIGNOFF FAIL
+signoff: venv netlists
+	signoff run signoff/hogpass.toml; status=$$?; \
+	echo "Pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
+	exit $$status
+
+test: unit-test signoff
 
 clean:
 	rm -rf build/netlist build/signoff build/xschem-home

@@ -6,9 +6,9 @@ S {}
 E {}
 T {Cutoff string} 0 -600 0 0 0.4 0.4 {}
 T {A copy of the bias current runs from the top tap down to vt, so tap k sits at
-vt + I_b (13.3 k + k 0.77 k): 0.2 V to 0.56 V of overdrive in 31 steps of about 11.6 mV.
-The feed is remirrored through a wide local PMOS (0.16 V of saturation) because the top
-tap reaches 1.6 V at ss_cold, where the bias cell's own PMOS would drop out.} 0 -560 0 0 0.25 0.25 {}
+vt + I_b (15.9 k + k 1.02 k): 0.22 V to 0.65 V of overdrive at 13.8 uA, in steps of 14 mV
+(about 3 % of cutoff). The feed is remirrored through a wide local PMOS (0.1 V of saturation)
+because the top tap reaches 1.6 V at ss_cold, where the bias cell's own PMOS would drop out.} 0 -560 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -480 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -450 0 0 {name=p2 lab=vss}
 C {ipin.sym} 0 -420 0 0 {name=p3 lab=en}
@@ -52,13 +52,13 @@ C {lab_pin.sym} 120 170 0 1 {name=l1 lab=feed}
 C {lab_pin.sym} 80 200 0 0 {name=l2 lab=nbias}
 C {lab_pin.sym} 120 230 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 200 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MPD W=20 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MPD W=60 L=1 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=feed}
 C {lab_pin.sym} 120 30 0 1 {name=l7 lab=feed}
 C {lab_pin.sym} 120 0 0 1 {name=l8 lab=vdd}
 T {string feed} 300 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPO W=20 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPO W=60 L=1 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=feed}
 C {lab_pin.sym} 320 30 0 1 {name=l11 lab=t31}
@@ -69,13 +69,13 @@ C {lab_pin.sym} 520 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 480 0 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 520 30 0 1 {name=l15 lab=feed}
 C {lab_pin.sym} 520 0 0 1 {name=l16 lab=vdd}
-T {bottom, 13.3 k} 700 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=RB W=1 L=39.8 model=res_high_po spiceprefix=X mult=1}
+T {bottom, 15.9 k} 700 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=RB W=1 L=47.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l17 lab=t0}
 C {lab_pin.sym} 700 30 0 1 {name=l18 lab=vt}
 C {lab_pin.sym} 680 0 0 0 {name=l19 lab=vss}
-T {steps, 0.77 k} 900 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RS[30:0] W=1 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {steps, 1.02 k} 900 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RS[30:0] W=1 L=1.95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l20 lab=t31,t30,t29,t28,t27,t26,t25,t24,t23,t22,t21,t20,t19,t18,t17,t16,t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1}
 C {lab_pin.sym} 900 30 0 1 {name=l21 lab=t30,t29,t28,t27,t26,t25,t24,t23,t22,t21,t20,t19,t18,t17,t16,t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1,t0}
 C {lab_pin.sym} 880 0 0 0 {name=l22 lab=vss}

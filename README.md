@@ -1,0 +1,61 @@
+# Hogpass
+
+Hogpass is a 250 MHz third-order Butterworth gm-C low-pass filter, delivered as a SKY130 hard macro. It is the receive anti-alias filter of an optical-link chip, in front of the ADC, with power-down and a defined wake-up. The filter is a doubly terminated LC ladder realised by gyrator synthesis with Nauta inverter transconductors. The inverter supply vf sets gm and so the cutoff, and the supply vq of the negative-resistance (c) inverters sets the node losses and so the Q. Each supply comes from its own regulator, whose reference is a tap of a 5-bit resistor string selected directly by the code pins. The strings stand on a threshold replica of the unit inverter, so a code sets inverter overdrive rather than an absolute voltage, and the cutoff follows the bias resistor and the MIM capacitors rather than the thresholds.
+
+```
+ en ─────┬────────────────┬──────────────────────────┐
+         ▼                ▼                          ▼
+       bias ─ nbias ─► vf_string (on vt) ─ tap_tree ◄─ fc[4:0]
+         │                │ vf_ref
+         │                ▼
+         ├─────────► regulator ─► vf ─┬─► vq_string (vf to vt) ─ tap_tree ◄─ q[4:0]
+         │                            │        │ vq_ref
+         └───────────────────────────►│  regulator ─► vq
+ reference (vt) ◄─ string currents    ▼        ▼
+ inp/inn ─► ladder: 2 units ─ node 1 ─ node 2 ─ node 3 ─► buffer ─► outp/outn
+            each node: MIM, b inverters (vf), c inverters (vq)
+ vcm ◄─ cm_reference (one slice of a loaded node)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, ground |
+| inp, inn | input | differential input, DC coupled, common mode at vcm within 50 mV |
+| outp, outn | output | buffered output for up to 100 fF a side, common mode near 0.55 vf |
+| vcm | output | quiescent level of a ladder node, for the driver's common-mode servo; it draws no DC current from the driver and falls to 0 V in power-down |
+| en | input | enable, active high, CMOS levels |
+| fc[4:0] | input | cutoff code, CMOS levels |
+| q[4:0] | input | Q code, CMOS levels |
+
+The driver's common-mode servo must follow vcm with a time constant of at most 0.3 us, starting from the 0 V that vcm holds in power-down. The wake-up time below is specified with that servo.
+
+## Using the project
+
+The project needs signoff, the team's sign-off tool, on the PATH, with ngspice, xschem, make and Python 3, and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | creates the Python environment, netlists the schematics, trims the macro at tt and prints its figures (the tune and function testbenches) |
+| `make test` | runs the unit tests and the whole `signoff run signoff/hogpass.toml`, then prints `signoff/pending`; this is what CI runs |
+
+While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| `cells/` | xschem schematics of the leaf cells, netlisted into `build/netlist/` |
+| `spice/` | the ladder and the top level, hand-written SPICE |
+| `benches/` | ngspice testbench decks |
+| `hogpass/` | measurement code, the trim search and the command testbenches (Python, numpy and scipy) |
+| `tests/` | unit tests of the measurement code |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes, the design review and the design failures |

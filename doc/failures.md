@@ -1,0 +1,15 @@
+# Design failures
+
+Each entry is a failure met during design, with its cause and the fix now in the project.
+
+## Negative Pclm in an lvt bin
+
+The first buffer (NMOS 4.5 um in three fingers, then 4 um in four fingers) stopped every simulation with "Pclm is not positive" in nlowvt_model.24. Some width and finger combinations of nfet_01v8_lvt at 0.15 um land in a kit bin whose Pclm goes negative, and W = 6 um in six fingers gave a current a thousand times too small without any message. The buffer now uses 2 um fingers (4 um in two), and every new lvt size was first run alone in a one-device deck to check its current per micron against its neighbours.
+
+## Q window off at the corners
+
+With the c pair at 0.4 of a unit and the Q string spanning 0.6 to 1.0 of the ladder's overdrive, the trim chose q code 8 at tt, 3 at ss_cold and 29 at ff_hot. The inverter's gm/gds falls from 14 at tt to 9 at ff_hot, so ff_hot needs a much larger share of c overdrive. A c pair of 0.45 unit moved tt and ss_cold below the window instead. The c pair is now 0.42 of a unit and the string spans 0.35 to 0.98, which gave q codes 13, 10 and 26 with stand-in regulators.
+
+## Cutoff codes near the top
+
+The first cutoff string, sized for 15 uA, trimmed to fc codes 22 to 25 once the bias cell delivered 13.8 uA at tt, leaving no room for the 400 MHz stretch. The string now spans 0.22 to 0.65 V of overdrive at 13.8 uA in 14 mV steps, and trims to codes 14 to 18. Because its top tap reaches 1.6 V at ss_cold, the feed was remirrored through a 60 um PMOS with about 0.1 V of saturation voltage.

@@ -1,0 +1,325 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Linear regulator} -400 -1120 0 0 0.6 0.6 {}
+C {iopin.sym} -400 -1000 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -960 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -920 0 0 {name=p3 lab=en}
+C {ipin.sym} -400 -880 0 0 {name=p4 lab=nbias}
+C {ipin.sym} -400 -840 0 0 {name=p5 lab=ref}
+C {ipin.sym} -400 -800 0 0 {name=p6 lab=fb}
+C {opin.sym} -400 -760 0 0 {name=p7 lab=out}
+
+T {enable inverter} -60 -800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MEP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -730 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -670 0 1 {name=l2 lab=enb}
+C {lab_pin.sym} -20 -700 0 0 {name=l3 lab=en}
+C {lab_pin.sym} 20 -700 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=MEN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 1 {name=l5 lab=enb}
+C {lab_pin.sym} -20 -500 0 0 {name=l6 lab=en}
+C {lab_pin.sym} 20 -470 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 -500 0 1 {name=l8 lab=vss}
+
+T {local bias switch} 240 -720 0 0 0.3 0.3 {}
+T {Every copy hangs on nbl, which is cut from nbias and grounded
+while en is low, so the block draws no current in power-down
+whatever state the bias block is in.} 240 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MBS W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -630 0 1 {name=l9 lab=nbl}
+C {lab_pin.sym} 280 -600 0 0 {name=l10 lab=en}
+C {lab_pin.sym} 320 -570 0 1 {name=l11 lab=nbias}
+C {lab_pin.sym} 320 -600 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=MBD W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -630 0 1 {name=l13 lab=nbl}
+C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=enb}
+C {lab_pin.sym} 620 -570 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 620 -600 0 1 {name=l16 lab=vss}
+
+T {first stage} -60 -330 0 0 0.3 0.3 {}
+T {lvt mirror, L=1 for output resistance,
+W=40 keeps Vsg low for ref near 1.55 V at 1.71 V} -60 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M3 W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 20 -170 0 1 {name=l18 lab=dio}
+C {lab_pin.sym} -20 -200 0 0 {name=l19 lab=dio}
+C {lab_pin.sym} 20 -200 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M4 W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 320 -170 0 1 {name=l22 lab=n1}
+C {lab_pin.sym} 280 -200 0 0 {name=l23 lab=dio}
+C {lab_pin.sym} 320 -200 0 1 {name=l24 lab=vdd}
+T {wide lvt pair in weak inversion,
+lowest Vgs for a low ref; wider
+couples more fb into n1 at 300 MHz} -60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M1 W=32 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l25 lab=dio}
+C {lab_pin.sym} -20 100 0 0 {name=l26 lab=ref}
+C {lab_pin.sym} 20 130 0 1 {name=l27 lab=tail}
+C {lab_pin.sym} 20 100 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M2 W=32 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 70 0 1 {name=l29 lab=n1}
+C {lab_pin.sym} 280 100 0 0 {name=l30 lab=fb}
+C {lab_pin.sym} 320 130 0 1 {name=l31 lab=tail}
+C {lab_pin.sym} 320 100 0 1 {name=l32 lab=vss}
+T {tail, one bias copy (15 uA)} 200 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 150 400 0 0 {name=MT W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 170 370 0 1 {name=l33 lab=tail}
+C {lab_pin.sym} 130 400 0 0 {name=l34 lab=nbl}
+C {lab_pin.sym} 170 430 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 170 400 0 1 {name=l36 lab=vss}
+
+T {slew boost} 640 -330 0 0 0.3 0.3 {}
+T {Standard device on ref against a 10x wider lvt device on fb
+gives about 0.2 V of built-in offset. The pair adds up to
+60 uA into n1 while fb is well below ref (wake-up) and only
+about 0.2 uA at balance, about 1 mV of input offset.} 640 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MAD W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 720 -170 0 1 {name=l38 lab=ad}
+C {lab_pin.sym} 680 -200 0 0 {name=l39 lab=ad}
+C {lab_pin.sym} 720 -200 0 1 {name=l40 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MAM W=16 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1020 -170 0 1 {name=l42 lab=n1}
+C {lab_pin.sym} 980 -200 0 0 {name=l43 lab=ad}
+C {lab_pin.sym} 1020 -200 0 1 {name=l44 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MA1 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 70 0 1 {name=l45 lab=ad}
+C {lab_pin.sym} 680 100 0 0 {name=l46 lab=ref}
+C {lab_pin.sym} 720 130 0 1 {name=l47 lab=atail}
+C {lab_pin.sym} 720 100 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=MA2 W=20 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 980 100 0 0 {name=l50 lab=fb}
+C {lab_pin.sym} 1020 130 0 1 {name=l51 lab=atail}
+C {lab_pin.sym} 1020 100 0 1 {name=l52 lab=vss}
+T {one bias copy} 900 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 400 0 0 {name=MAT W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 370 0 1 {name=l53 lab=atail}
+C {lab_pin.sym} 830 400 0 0 {name=l54 lab=nbl}
+C {lab_pin.sym} 870 430 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 870 400 0 1 {name=l56 lab=vss}
+
+T {level shift} 1240 -330 0 0 0.3 0.3 {}
+T {lvt follower, so n1 sits near
+the mirror's own level and M6
+can still pull pg to 0.1 V} 1240 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -200 0 0 {name=MSF W=16 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1280 -200 0 0 {name=l58 lab=n1}
+C {lab_pin.sym} 1320 -170 0 1 {name=l59 lab=n1s}
+C {lab_pin.sym} 1320 -200 0 1 {name=l60 lab=vss}
+T {one bias copy} 1350 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MSB W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 70 0 1 {name=l61 lab=n1s}
+C {lab_pin.sym} 1280 100 0 0 {name=l62 lab=nbl}
+C {lab_pin.sym} 1320 130 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1320 100 0 1 {name=l64 lab=vss}
+
+T {second stage} 1540 -330 0 0 0.3 0.3 {}
+T {90 uA keeps the pg pole above
+the crossover at 10 uA of bias} 1540 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M8 W=24 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -230 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 1620 -170 0 1 {name=l66 lab=pb}
+C {lab_pin.sym} 1580 -200 0 0 {name=l67 lab=pb}
+C {lab_pin.sym} 1620 -200 0 1 {name=l68 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M7 W=24 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -230 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 1920 -170 0 1 {name=l70 lab=pg}
+C {lab_pin.sym} 1880 -200 0 0 {name=l71 lab=pb}
+C {lab_pin.sym} 1920 -200 0 1 {name=l72 lab=vdd}
+T {six bias copies} 1650 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M8B W=24 L=2 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 1 {name=l73 lab=pb}
+C {lab_pin.sym} 1580 100 0 0 {name=l74 lab=nbl}
+C {lab_pin.sym} 1620 130 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 1620 100 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=M6 W=30 L=0.5 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 70 0 1 {name=l77 lab=pg}
+C {lab_pin.sym} 1880 100 0 0 {name=l78 lab=n1s}
+C {lab_pin.sym} 1920 130 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1920 100 0 1 {name=l80 lab=vss}
+
+T {Miller compensation} 2140 -330 0 0 0.3 0.3 {}
+T {1.5 kohm nulling resistor moves the zero above the crossover.
+A larger value adds lead but lifts the loop gain above 30 MHz
+and costs gain margin at ss_cold with 20 uA of bias.} 2140 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 -200 0 0 {name=RC W=1.41 L=5.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 -230 0 1 {name=l81 lab=pg}
+C {lab_pin.sym} 2200 -170 0 1 {name=l82 lab=pgc}
+C {lab_pin.sym} 2180 -200 0 0 {name=l83 lab=vss}
+T {4 x 1.84 pF, bottom plate on pgc} 2160 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 100 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 70 0 1 {name=l84 lab=n1}
+C {lab_pin.sym} 2200 130 0 1 {name=l85 lab=pgc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 100 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2320 70 0 1 {name=l86 lab=n1}
+C {lab_pin.sym} 2320 130 0 1 {name=l87 lab=pgc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 100 0 0 {name=CC3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2440 70 0 1 {name=l88 lab=n1}
+C {lab_pin.sym} 2440 130 0 1 {name=l89 lab=pgc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 100 0 0 {name=CC4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2560 70 0 1 {name=l90 lab=n1}
+C {lab_pin.sym} 2560 130 0 1 {name=l91 lab=pgc}
+
+T {pass device} 2840 -330 0 0 0.3 0.3 {}
+T {W=400 carries 5 mA at 0.16 V with pg at 0.3 V, ss_cold.
+L=0.2 because at L=0.15 the off device leaks 2.6 uA
+per 100 um at ff_hot with the output clamped low.} 2840 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -200 0 0 {name=MP W=400 L=0.2 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 -230 0 1 {name=l92 lab=vdd}
+C {lab_pin.sym} 2920 -170 0 1 {name=l93 lab=out}
+C {lab_pin.sym} 2880 -200 0 0 {name=l94 lab=pg}
+C {lab_pin.sym} 2920 -200 0 1 {name=l95 lab=vdd}
+T {floor load, seven bias copies (105 uA)} 2950 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 100 0 0 {name=MF W=28 L=2 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 70 0 1 {name=l96 lab=out}
+C {lab_pin.sym} 2880 100 0 0 {name=l97 lab=nbl}
+C {lab_pin.sym} 2920 130 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 2920 100 0 1 {name=l99 lab=vss}
+
+T {damped decoupling} 3140 -330 0 0 0.3 0.3 {}
+T {At floor load the pass device and the copies leave out at a high
+impedance. 2.2 kohm in series with 55 pF sets the load seen above
+1.3 MHz, so the output pole stays above the crossover, and puts
+the zero of the branch well below the lowest crossover.} 3140 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 -200 0 0 {name=RZ W=1.41 L=8.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3200 -230 0 1 {name=l100 lab=out}
+C {lab_pin.sym} 3200 -170 0 1 {name=l101 lab=outz}
+C {lab_pin.sym} 3180 -200 0 0 {name=l102 lab=vss}
+T {30 x 1.84 pF} 3400 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 100 0 0 {name=CD1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3400 70 0 1 {name=l103 lab=outz}
+C {lab_pin.sym} 3400 130 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 100 0 0 {name=CD2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3520 70 0 1 {name=l105 lab=outz}
+C {lab_pin.sym} 3520 130 0 1 {name=l106 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 100 0 0 {name=CD3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3640 70 0 1 {name=l107 lab=outz}
+C {lab_pin.sym} 3640 130 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3760 100 0 0 {name=CD4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3760 70 0 1 {name=l109 lab=outz}
+C {lab_pin.sym} 3760 130 0 1 {name=l110 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3880 100 0 0 {name=CD5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3880 70 0 1 {name=l111 lab=outz}
+C {lab_pin.sym} 3880 130 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 100 0 0 {name=CD6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 70 0 1 {name=l113 lab=outz}
+C {lab_pin.sym} 4000 130 0 1 {name=l114 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4120 100 0 0 {name=CD7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4120 70 0 1 {name=l115 lab=outz}
+C {lab_pin.sym} 4120 130 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4240 100 0 0 {name=CD8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4240 70 0 1 {name=l117 lab=outz}
+C {lab_pin.sym} 4240 130 0 1 {name=l118 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4360 100 0 0 {name=CD9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4360 70 0 1 {name=l119 lab=outz}
+C {lab_pin.sym} 4360 130 0 1 {name=l120 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 100 0 0 {name=CD10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4480 70 0 1 {name=l121 lab=outz}
+C {lab_pin.sym} 4480 130 0 1 {name=l122 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 300 0 0 {name=CD11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3400 270 0 1 {name=l123 lab=outz}
+C {lab_pin.sym} 3400 330 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 300 0 0 {name=CD12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3520 270 0 1 {name=l125 lab=outz}
+C {lab_pin.sym} 3520 330 0 1 {name=l126 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 300 0 0 {name=CD13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3640 270 0 1 {name=l127 lab=outz}
+C {lab_pin.sym} 3640 330 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3760 300 0 0 {name=CD14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3760 270 0 1 {name=l129 lab=outz}
+C {lab_pin.sym} 3760 330 0 1 {name=l130 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3880 300 0 0 {name=CD15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3880 270 0 1 {name=l131 lab=outz}
+C {lab_pin.sym} 3880 330 0 1 {name=l132 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 300 0 0 {name=CD16 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 270 0 1 {name=l133 lab=outz}
+C {lab_pin.sym} 4000 330 0 1 {name=l134 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4120 300 0 0 {name=CD17 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4120 270 0 1 {name=l135 lab=outz}
+C {lab_pin.sym} 4120 330 0 1 {name=l136 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4240 300 0 0 {name=CD18 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4240 270 0 1 {name=l137 lab=outz}
+C {lab_pin.sym} 4240 330 0 1 {name=l138 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4360 300 0 0 {name=CD19 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4360 270 0 1 {name=l139 lab=outz}
+C {lab_pin.sym} 4360 330 0 1 {name=l140 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 300 0 0 {name=CD20 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4480 270 0 1 {name=l141 lab=outz}
+C {lab_pin.sym} 4480 330 0 1 {name=l142 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 500 0 0 {name=CD21 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3400 470 0 1 {name=l143 lab=outz}
+C {lab_pin.sym} 3400 530 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 500 0 0 {name=CD22 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3520 470 0 1 {name=l145 lab=outz}
+C {lab_pin.sym} 3520 530 0 1 {name=l146 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 500 0 0 {name=CD23 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3640 470 0 1 {name=l147 lab=outz}
+C {lab_pin.sym} 3640 530 0 1 {name=l148 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3760 500 0 0 {name=CD24 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3760 470 0 1 {name=l149 lab=outz}
+C {lab_pin.sym} 3760 530 0 1 {name=l150 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3880 500 0 0 {name=CD25 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3880 470 0 1 {name=l151 lab=outz}
+C {lab_pin.sym} 3880 530 0 1 {name=l152 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 500 0 0 {name=CD26 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 470 0 1 {name=l153 lab=outz}
+C {lab_pin.sym} 4000 530 0 1 {name=l154 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4120 500 0 0 {name=CD27 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4120 470 0 1 {name=l155 lab=outz}
+C {lab_pin.sym} 4120 530 0 1 {name=l156 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4240 500 0 0 {name=CD28 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4240 470 0 1 {name=l157 lab=outz}
+C {lab_pin.sym} 4240 530 0 1 {name=l158 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4360 500 0 0 {name=CD29 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4360 470 0 1 {name=l159 lab=outz}
+C {lab_pin.sym} 4360 530 0 1 {name=l160 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 500 0 0 {name=CD30 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4480 470 0 1 {name=l161 lab=outz}
+C {lab_pin.sym} 4480 530 0 1 {name=l162 lab=vss}
+
+T {power-down clamps} -60 680 0 0 0.3 0.3 {}
+T {Release n1 from ground, not from vdd. A high n1 would turn M6
+fully on before the bias is up and drive out to the supply.} -60 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MCPG W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 20 830 0 1 {name=l164 lab=pg}
+C {lab_pin.sym} -20 800 0 0 {name=l165 lab=en}
+C {lab_pin.sym} 20 800 0 1 {name=l166 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MCDIO W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 770 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} 320 830 0 1 {name=l168 lab=dio}
+C {lab_pin.sym} 280 800 0 0 {name=l169 lab=en}
+C {lab_pin.sym} 320 800 0 1 {name=l170 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MCAD W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 770 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 620 830 0 1 {name=l172 lab=ad}
+C {lab_pin.sym} 580 800 0 0 {name=l173 lab=en}
+C {lab_pin.sym} 620 800 0 1 {name=l174 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MCPB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 770 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 920 830 0 1 {name=l176 lab=pb}
+C {lab_pin.sym} 880 800 0 0 {name=l177 lab=en}
+C {lab_pin.sym} 920 800 0 1 {name=l178 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MCN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 1 {name=l179 lab=n1}
+C {lab_pin.sym} 1180 800 0 0 {name=l180 lab=enb}
+C {lab_pin.sym} 1220 830 0 1 {name=l181 lab=vss}
+C {lab_pin.sym} 1220 800 0 1 {name=l182 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MCN1S W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 770 0 1 {name=l183 lab=n1s}
+C {lab_pin.sym} 1480 800 0 0 {name=l184 lab=enb}
+C {lab_pin.sym} 1520 830 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 1520 800 0 1 {name=l186 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MCOUT W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 1 {name=l187 lab=out}
+C {lab_pin.sym} 1780 800 0 0 {name=l188 lab=enb}
+C {lab_pin.sym} 1820 830 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 1820 800 0 1 {name=l190 lab=vss}

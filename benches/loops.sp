@@ -31,11 +31,14 @@ rq2 q2_source q2 100
 rq3 q3_source q3 100
 rq4 q4_source q4 100
 
-* The core with each regulator's sense line opened by a voltage injection, which is
-* exact here because the sense input is a gate and the output a low impedance.
-xdut vdd 0 en inp inn outp outn vcm fc0 fc1 fc2 fc3 fc4 q0 q1 q2 q3 q4 vf vf_sense vq vq_sense hogpass_core
-vinjectf vf_sense vf dc 0 ac 0
-vinjectq vq_sense vq dc 0 ac 0
+* Each loop is broken between the regulator's output and the supply net it feeds and
+* senses. Both sides of the break are low impedances, so the loop gain comes from a
+* voltage and a current injection together (Middlebrook's general method).
+xdut vdd 0 en inp inn outp outn vcm fc0 fc1 fc2 fc3 fc4 q0 q1 q2 q3 q4 vf_drive vf vq_drive vq hogpass_core
+vinjectf vf vf_drive dc 0 ac 0
+iinjectf 0 vf dc 0 ac 0
+vinjectq vq vq_drive dc 0 ac 0
+iinjectq 0 vq dc 0 ac 0
 
 * driver and load
 ecm drive_cm 0 vcm 0 1
@@ -48,21 +51,81 @@ coutn outn 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach level 0 31
-  alterparam code=$level
-  reset
-  alter vinjectf acmag=1
-  alter vinjectq acmag=0
-  ac dec 20 1e3 1e10
-  let loop_re = real(-v(vf)/v(vf_sense))
-  let loop_im = imag(-v(vf)/v(vf_sense))
-  wrdata vf_loop_$level.txt loop_re loop_im
-  alter vinjectf acmag=0
-  alter vinjectq acmag=1
-  ac dec 20 1e3 1e10
-  let loop_re = real(-v(vq)/v(vq_sense))
-  let loop_im = imag(-v(vq)/v(vq_sense))
-  wrdata vq_loop_$level.txt loop_re loop_im
-end
+
+* lowest codes
+alterparam code=0
+reset
+
+alter vinjectf acmag=1
+alter iinjectf acmag=0
+alter vinjectq acmag=0
+alter iinjectq acmag=0
+ac dec 20 1e3 1e10
+let tv = -v(vf_drive)/v(vf)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata vf_tv_0.txt tv_re tv_im
+alter vinjectf acmag=0
+alter iinjectf acmag=1
+ac dec 20 1e3 1e10
+let ti = i(vinjectf)/(1 - i(vinjectf))
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata vf_ti_0.txt ti_re ti_im
+
+alter vinjectq acmag=1
+alter iinjectq acmag=0
+alter vinjectf acmag=0
+alter iinjectf acmag=0
+ac dec 20 1e3 1e10
+let tv = -v(vq_drive)/v(vq)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata vq_tv_0.txt tv_re tv_im
+alter vinjectq acmag=0
+alter iinjectq acmag=1
+ac dec 20 1e3 1e10
+let ti = i(vinjectq)/(1 - i(vinjectq))
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata vq_ti_0.txt ti_re ti_im
+
+* highest codes
+alterparam code=31
+reset
+
+alter vinjectf acmag=1
+alter iinjectf acmag=0
+alter vinjectq acmag=0
+alter iinjectq acmag=0
+ac dec 20 1e3 1e10
+let tv = -v(vf_drive)/v(vf)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata vf_tv_31.txt tv_re tv_im
+alter vinjectf acmag=0
+alter iinjectf acmag=1
+ac dec 20 1e3 1e10
+let ti = i(vinjectf)/(1 - i(vinjectf))
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata vf_ti_31.txt ti_re ti_im
+
+alter vinjectq acmag=1
+alter iinjectq acmag=0
+alter vinjectf acmag=0
+alter iinjectf acmag=0
+ac dec 20 1e3 1e10
+let tv = -v(vq_drive)/v(vq)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata vq_tv_31.txt tv_re tv_im
+alter vinjectq acmag=0
+alter iinjectq acmag=1
+ac dec 20 1e3 1e10
+let ti = i(vinjectq)/(1 - i(vinjectq))
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata vq_ti_31.txt ti_re ti_im
 .endc
 .end

@@ -1,10 +1,11 @@
 * Hogpass top level
 .include ladder.spice
 
-* The core brings out the regulators' sense inputs (vf_sense, vq_sense), which the
-* macro ties to their outputs. Only the loop-gain testbench opens them.
+* The core brings out each regulator's output (vf_drive, vq_drive) apart from the supply
+* net that it feeds and senses (vf, vq). The macro joins them, and only the loop-gain
+* testbench opens them, so that every return path of each loop passes its break.
 .subckt hogpass_core vdd vss en inp inn outp outn vcm fc0 fc1 fc2 fc3 fc4 q0 q1 q2 q3 q4
-+ vf vf_sense vq vq_sense
++ vf_drive vf vq_drive vq
 
 * bias and threshold replica
 xbias vdd vss en nbias pbias bias
@@ -15,14 +16,14 @@ xfstring vdd vss en nbias vt ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 f
 + ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31 vf_string
 xftree vdd vss fc0 fc1 fc2 fc3 fc4 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13
 + ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31 vf_ref tap_tree
-xfregulator vdd vss en nbias vf_ref vf_sense vf regulator
+xfregulator vdd vss en nbias vf_ref vf vf_drive regulator
 
 * Q supply
 xqstring vf vt vss qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13
 + qt14 qt15 qt16 qt17 qt18 qt19 qt20 qt21 qt22 qt23 qt24 qt25 qt26 qt27 qt28 qt29 qt30 qt31 vq_string
 xqtree vdd vss q0 q1 q2 q3 q4 qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13
 + qt14 qt15 qt16 qt17 qt18 qt19 qt20 qt21 qt22 qt23 qt24 qt25 qt26 qt27 qt28 qt29 qt30 qt31 vq_ref tap_tree
-xqregulator vdd vss en nbias vq_ref vq_sense vq regulator
+xqregulator vdd vss en nbias vq_ref vq vq_drive regulator
 
 * filter, buffer and common-mode reference
 xladder inp inn n3p n3n vf vq vss ladder

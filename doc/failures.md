@@ -13,3 +13,7 @@ With the c pair at 0.4 of a unit and the Q string spanning 0.6 to 1.0 of the lad
 ## Cutoff codes near the top
 
 The first cutoff string, sized for 15 uA, trimmed to fc codes 22 to 25 once the bias cell delivered 13.8 uA at tt, leaving no room for the 400 MHz stretch. The string now spans 0.22 to 0.65 V of overdrive at 13.8 uA in 14 mV steps, and trims to codes 14 to 18. Because its top tap reaches 1.6 V at ss_cold, the feed was remirrored through a 60 um PMOS with about 0.1 V of saturation voltage.
+
+## Loop gain read with the wrong sign
+
+The first loops testbench broke each regulator loop at its sense input with a voltage injection alone, and read a DC loop gain of -28 on a regulator that holds its output within 0.2 mV. The Q string hangs from vf into vt, so vf moves vt and with it the cutoff tap by about 3.6 % of its own change, a second and positive return path that bypassed the break. The core now brings each regulator's output out apart from the supply net it feeds and senses, the testbench breaks the loop there, and because both sides of that break are low impedances it combines a voltage and a current injection (Middlebrook's general method). The tt run then read 88 deg on vf and 80 deg on vq.

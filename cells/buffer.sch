@@ -7,8 +7,9 @@ E {}
 T {Output buffer} 0 -400 0 0 0.4 0.4 {}
 T {Self-loaded Nauta stage on vf. Input and load inverters are 4/3 of a unit, so the load's
 1.3 mS meets 100 fF and its own 45 fF with a pole near 1.4 GHz. The NMOS uses 2 um fingers
-because the kit's lvt bin for four or more 1 um fingers at 0.15 um has a negative Pclm. The small cross-coupled
-pair cancels the two output conductances, to hold the gain at 0 dB.} 0 -360 0 0 0.25 0.25 {}
+because the kit's lvt bin for four or more 1 um fingers at 0.15 um has a negative Pclm. The cross-coupled pair,
+a quarter of the load, cancels most of the two output conductances, so the gain stays
+within 0.5 dB of 0 dB from ss_cold (gm/gds of 15) to ff_hot (gm/gds of 9).} 0 -360 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} 0 -170 0 0 {name=p2 lab=inn}
 C {opin.sym} 0 -140 0 0 {name=p3 lab=outp}
@@ -60,23 +61,23 @@ C {lab_pin.sym} 1180 100 0 0 {name=l30 lab=outn}
 C {lab_pin.sym} 1220 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l32 lab=vss}
 T {cross-coupled, n to p} 1480 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MXPP W=2.8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MXPP W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l33 lab=vf}
 C {lab_pin.sym} 1480 -100 0 0 {name=l34 lab=outn}
 C {lab_pin.sym} 1520 -70 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 1520 -100 0 1 {name=l36 lab=vf}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 100 0 0 {name=MXNP W=0.7 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 100 0 0 {name=MXNP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l37 lab=outp}
 C {lab_pin.sym} 1480 100 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1520 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1520 100 0 1 {name=l40 lab=vss}
 T {cross-coupled, p to n} 1780 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -100 0 0 {name=MXPN W=2.8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -100 0 0 {name=MXPN W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 1 {name=l41 lab=vf}
 C {lab_pin.sym} 1780 -100 0 0 {name=l42 lab=outp}
 C {lab_pin.sym} 1820 -70 0 1 {name=l43 lab=outn}
 C {lab_pin.sym} 1820 -100 0 1 {name=l44 lab=vf}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 100 0 0 {name=MXNN W=0.7 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 100 0 0 {name=MXNN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 1780 100 0 0 {name=l46 lab=outp}
 C {lab_pin.sym} 1820 130 0 1 {name=l47 lab=vss}

@@ -17,3 +17,7 @@ The first cutoff string, sized for 15 uA, trimmed to fc codes 22 to 25 once the 
 ## Loop gain read with the wrong sign
 
 The first loops testbench broke each regulator loop at its sense input with a voltage injection alone, and read a DC loop gain of -28 on a regulator that holds its output within 0.2 mV. The Q string hangs from vf into vt, so vf moves vt and with it the cutoff tap by about 3.6 % of its own change, a second and positive return path that bypassed the break. The core now brings each regulator's output out apart from the supply net it feeds and senses, the testbench breaks the loop there, and because both sides of that break are low impedances it combines a voltage and a current injection (Middlebrook's general method). The tt run then read 88 deg on vf and 80 deg on vq.
+
+## Common-mode gain at ss_cold, then DC gain at ff_hot
+
+The first whole run on transistors missed the cm_gain row at ss_cold (0.85 against 0.8), on node 2 at the lowest Q code, where the c pair is nearly off and only the b pair holds the common mode. Raising b and c by about a third brought the worst to 0.66, but the larger loads cost DC gain at ff_hot, where the inverters' gm/gds is lowest (-1.12 dB against -1 dB). The buffer's cross-coupled pair was then raised from 0.7 to 1 um, a quarter of its load, which moved the DC gain to between -0.60 and +0.52 dB over the corners.

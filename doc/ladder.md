@@ -31,7 +31,7 @@ Node totals were estimated by hand from the unit's gate and drain capacitance at
 
 | Node | Devices on each side | Parasitic (fF) | MIM a side | Total (fF) |
 |---|---|---|---|---|
-| 1 | 1 a input, 1 termination, 4 a outputs, 4 node loads, buffer replica | 187 | 15.6 um square, 0.50 pF | 687 |
+| 1 | 1 a input, 1 termination, 4 a outputs, 4 node loads, buffer replica | 187 (before the node loads grew by a third) | 15.6 um square, 0.50 pF | 687 |
 | 2 | 2 a inputs, 2 a outputs, 2 node loads | 105 | three 14.2 um squares, 1.25 pF | 1355 |
 | 3 | 1 a input, 1 termination, 1 a output, 2 node loads, buffer input | 140 | 16.3 um square, 0.55 pF | 690 |
 
@@ -39,6 +39,6 @@ Node 2 carries far fewer parasitics than twice node 1, so it takes 2.5 times the
 
 ## Node loads and common mode
 
-Each node carries one node_load unit for each transconductor output on it (four on node 1, two on nodes 2 and 3). A unit holds a b pair of a quarter unit on vf and a cross-coupled c pair of 0.4 unit on vq. Because every node then holds the same ratio of a, b and c devices, all nodes settle at the same common-mode level, and cm_reference (one slice of that ratio shorted on itself) gives vcm within a millivolt of every node at every Q code.
+Each node carries one node_load unit for each transconductor output on it (four on node 1, two on nodes 2 and 3). A unit holds a b pair of a third of a unit on vf and a cross-coupled c pair of half a unit on vq. Because every node then holds the same ratio of a, b and c devices, all nodes settle at the same common-mode level, and cm_reference (one slice of that ratio shorted on itself) gives vcm within a millivolt of every node at every Q code.
 
-The c width was chosen in scratch runs with ideal supplies at tt and vf = 1.3 V, which are not kept in the project. With c at 0.3 unit no vq in the window reaches 0 dB DC gain, and at 0.5 unit the flat point falls below the bottom of the Q window. At 0.4 unit the flat point sits near 0.7 of the window.
+The b and c widths were set in two steps. The difference between c and b cancels the node's output conductance and sets where in the Q window the response is flattest, and their sum sets the integrator's common-mode gain. Node 2, with no termination, has the highest common-mode gain. With b at a quarter and c at 0.42 of a unit, node 2 read 0.85 at ss_cold and the lowest Q code, so both were raised by about a third, which gave 0.66 (tune and cmgain runs at the three corners, `signoff sim signoff/hogpass.toml tune cmgain --samples 0`).

@@ -19,7 +19,28 @@ Hogpass is a 250 MHz third-order Butterworth gm-C low-pass filter, delivered as 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists with estimated wire loads on the ladder nodes (the core is not drawn yet), in the run `signoff run signoff/hogpass.toml` of 2026-12-21, whose per-corner values are in `build/signoff/hogpass/spec/values.csv` after any run. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| cutoff at the nearest code (MHz) | 237.5 to 262.5 | 253.8 | 248.1 | 252.7 | met |
+| peaking up to 0.8 fc (dB) | at most 1.5 | 0.00 | 0.00 | 0.00 | met |
+| peaking, 10 mismatch samples at tt (dB) | at most 1.5 | 0.014 worst | | | met |
+| DC gain (dB) | -1 to 1 | 0.12 | 0.52 | -0.60 | met |
+| integrator CM gain, worst over Q codes | at most 0.8 | 0.60 | 0.66 | 0.52 | met |
+| output noise, 100 kHz to 500 MHz (uVrms) | at most 500 | 322 | 299 | 360 | met |
+| HD3, 150 mVpp at 50 MHz, worst of three input CMs (dBc) | at most -33 | -44.3 | -44.8 | -43.0 | met |
+| wake-up (us) | at most 2 | 0.83 | 1.49 | 0.51 | met |
+| power-down current (uA) | at most 5 | 0.004 | 0.0006 | 0.55 | met |
+| power at the 250 MHz codes (mW) | at most 16 at tt | 6.07 | | | met |
+| 1 GHz alias below the 50 MHz tone, from enable (dB) | at least 30 | 37.7 | 38.2 | 37.8 | met |
+| Vf loop phase margin, codes 0 and 31 (deg) | at least 45 | 88.2 | 89.8 | 86.5 | met |
+| Vq loop phase margin, codes 0 and 31 (deg) | at least 45 | 80.6 | 82.6 | 82.7 | met |
+| bias current, slow ramp over enable edge | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | met |
+| highest cutoff by code, stretch (MHz) | at least 400 at tt | 356 | | | missed, gates nothing |
+| model cutoff against transistors (%) | at most 3 | | | | pending: no model yet |
+
+The trim chose fc codes 16, 24 and 10 and q codes 17, 17 and 27 at tt, ss_cold and ff_hot. None of these figures is from an extracted layout or from the model. What is still open is listed in `signoff/pending`, which CI prints.
 
 ## Pins
 

@@ -42,3 +42,9 @@ Node 2 carries far fewer parasitics than twice node 1, so it takes 2.5 times the
 Each node carries one node_load unit for each transconductor output on it (four on node 1, two on nodes 2 and 3). A unit holds a b pair of a third of a unit on vf and a cross-coupled c pair of half a unit on vq. Because every node then holds the same ratio of a, b and c devices, all nodes settle at the same common-mode level, and cm_reference (one slice of that ratio shorted on itself) gives vcm within a millivolt of every node at every Q code.
 
 The b and c widths were set in two steps. The difference between c and b cancels the node's output conductance and sets where in the Q window the response is flattest, and their sum sets the integrator's common-mode gain. Node 2, with no termination, has the highest common-mode gain. With b at a quarter and c at 0.42 of a unit, node 2 read 0.85 at ss_cold and the lowest Q code, so both were raised by about a third, which gave 0.66 (tune and cmgain runs at the three corners, `signoff sim signoff/hogpass.toml tune cmgain --samples 0`).
+
+## Code windows
+
+The cutoff string carries the bias current (13.8 uA at tt) from its top tap down to vt, so tap k sets vf = vt + 13.8 uA x (15.9 k + k x 1.02 k), which is 0.22 V to 0.65 V of overdrive in 14 mV steps. A step moves the cutoff by about 3 % near 250 MHz (the unit's gm rises by about 2.5 % per 10 mV there). The tap nearest 250 MHz sits at codes 16, 24 and 10 at tt, ss_cold and ff_hot in the sign-off run of the README.
+
+The Q string hangs from vf to vt, so tap k sets vq = vt + (0.35 + 0.0203 k)(vf - vt). The trim picked q codes 17, 17 and 27. ff_hot needs the largest share because the inverters' gm/gds is lowest there.

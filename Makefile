@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists venv macro unit-test signoff test clean
+.PHONY: all netlists venv macro plots unit-test signoff test clean
 
 all: macro
 
@@ -29,6 +29,11 @@ build/netlist/%.spice: cells/%.sch
 macro: venv netlists
 	signoff sim signoff/hogpass.toml tune --corner tt --out build/signoff/macro
 	signoff sim signoff/hogpass.toml function --corner tt --out build/signoff/macro
+
+# Plot the trimmed response at the three corners against the prototype
+plots: venv netlists
+	signoff sim signoff/hogpass.toml tune --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/plots
+	$(PYTHON) -m hogpass.plot build/signoff/plots/spec/tune doc/response.png
 
 unit-test: venv
 	$(PYTHON) -m pytest -q tests

@@ -19,6 +19,10 @@ def run():
         "q_code": point.q_code,
     }
 
+    # keep the trimmed response for plots
+    np.savetxt(bench.folder() / "response.txt", np.column_stack([point.f, point.h.real, point.h.imag]),
+               header="frequency real imag")
+
     # highest cutoff at the trimmed q code
     figures["fc_max_mhz"] = macro.response(bench.TOP_CODE, point.q_code).cutoff / 1e6
 

@@ -40,7 +40,9 @@ Every figure below is from the schematic netlists with estimated wire loads on t
 | highest cutoff by code, stretch (MHz) | at least 400 at tt | 356 | | | missed, gates nothing |
 | model cutoff against transistors (%) | at most 3 | | | | pending: no model yet |
 
-The trim chose fc codes 16, 24 and 10 and q codes 17, 17 and 27 at tt, ss_cold and ff_hot. None of these figures is from an extracted layout or from the model. What is still open is listed in `signoff/pending`, which CI prints.
+![Trimmed response at the three corners against the LC prototype](doc/response.png)
+
+The plot is made by `make plots` (the tune testbench at each corner, then `hogpass.plot`). The trim chose fc codes 16, 24 and 10 and q codes 17, 17 and 27 at tt, ss_cold and ff_hot. None of these figures is from an extracted layout or from the model. What is still open is listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -68,6 +70,8 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | runs the unit tests and the whole `signoff run signoff/hogpass.toml`, then prints `signoff/pending`; this is what CI runs |
 
 While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`.
+
+CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. On a fresh clone with an empty HOME it took 525 s on 8 cores on 2026-12-21, of which the whole sign-off took about 8 minutes.
 
 ## Layout of the repository
 

@@ -27,8 +27,7 @@ build/netlist/%.spice: cells/%.sch
 
 # Trim the macro at tt and print its figures
 macro: venv netlists
-	signoff sim signoff/hogpass.toml tune --corner tt --out build/signoff/macro
-	signoff sim signoff/hogpass.toml function --corner tt --out build/signoff/macro
+	signoff sim signoff/hogpass.toml tune function --corner tt --samples 0 --out build/signoff/macro
 
 # Plot the trimmed response at the three corners against the prototype
 plots: venv netlists

@@ -43,7 +43,7 @@ While en is low the pass gate is held at vdd, the mirror and the second-stage bi
 
 You break the loop between out and fb. The benches use a 1 GH inductor from out to fb and a 1 F capacitor from fb to the AC source, and take T = -v(out)/v(fb). ref comes from an ideal source through 40 kohm, and nbias from a diode-connected nfet_01v8 W=4 L=2 nf=2 fed by an ideal 10, 15 or 20 uA. The load is a resistor from out to vss of value Vout/I, with I = 0 (floor load alone), 0.3, 1.5 and 5 mA, in parallel with 2 pF. The phase margin is 180 deg plus the phase of T where |T| falls through 1. A margin above 90 deg means that the nulling zero brings the phase above -90 deg at the crossover.
 
-The decks and drivers named in this note are scratch benches of the schematic netlist, kept with their result files in /work/scratch/regulator. All figures below come from the schematic netlist (deck loop.sp, driver loop_matrix.py, results loop_matrix_2p.txt), 144 cases: three corners, three bias currents, output 0.55, 0.9, 1.2 and 1.55 V, four loads.
+The decks and drivers named in this note are scratch benches of the schematic netlist, run outside the project and not kept in it. The macro-level loop gain is the loops testbench, which breaks each loop at the regulator output instead. All figures below come from the schematic netlist (deck loop.sp, driver loop_matrix.py, results loop_matrix_2p.txt), 144 cases: three corners, three bias currents, output 0.55, 0.9, 1.2 and 1.55 V, four loads.
 
 | Corner (15 uA) | 0.55 V floor | 0.55 V 1.5 mA | 0.9 V floor | 0.9 V 5 mA | 1.55 V floor | 1.55 V 1.5 mA | 1.55 V 5 mA |
 |---|---|---|---|---|---|---|---|

@@ -71,7 +71,7 @@ Two commands do all the set-up on a fresh machine:
 
 While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`.
 
-CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. On a fresh clone with an empty HOME it took 525 s on 8 cores on 2026-12-21, of which the whole sign-off took about 8 minutes.
+CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. On a fresh clone with an empty HOME it took 525 s and, in the last run of 2026-12-21, 636 s on 8 cores, most of it in the whole sign-off.
 
 ## Layout of the repository
 

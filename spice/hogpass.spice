@@ -1,6 +1,4 @@
 * Hogpass top level
-.include ladder.spice
-
 * The core brings out each regulator's output (vf_drive, vq_drive) apart from the supply
 * net that it feeds and senses (vf, vq). The macro joins them, and only the loop-gain
 * testbench opens them, so that every return path of each loop passes its break.
@@ -25,9 +23,14 @@ xqtree vdd vss q0 q1 q2 q3 q4 qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 
 + qt14 qt15 qt16 qt17 qt18 qt19 qt20 qt21 qt22 qt23 qt24 qt25 qt26 qt27 qt28 qt29 qt30 qt31 vq_ref tap_tree
 xqregulator vdd vss en nbias vq_ref vq vq_drive regulator
 
-* filter, buffer and common-mode reference
-xladder inp inn n3p n3n vf vq vss ladder
+* filter and buffer
+xladder inp inn n1p n1n n2p n2n n3p n3n vf vq vss ladder
 xbuffer n3p n3n outp outn vf vss buffer
+
+* buffer input replica on node 1, so node 1 sees the load that node 3 sees
+xdummy n1p n1n dummyp dummyn vf vss buffer
+
+* common-mode reference
 xcm vcm vf vq vss cm_reference
 .ends hogpass_core
 

@@ -4,28 +4,28 @@ import numpy as np
 
 from hogpass import bench, measure
 
-# Open-loop copies of the ladder's integrators, fed from the macro's own vf, vq and vcm.
-# Each copy has one transconductor input stepped in common mode; every other input and
-# the copy's own node stay at the operating point.
+# Open-loop copies of the ladder, fed from the macro's own vf, vq and vcm. In each copy
+# the integrator under test has its node free, one transconductor input stepped in
+# common mode, and every other node forced at vcm through its ports.
 STRUCTURES = """
-* held inputs at vcm
+* held nodes at vcm
 ehold hold 0 vcm 0 1
 
 * node 1 from the input pair, and from node 2
 vstep_in step_in hold dc 0 ac 1
-xopen_in step_in step_in hold hold o_in_p o_in_n xdut.vf xdut.vq 0 integrator1
+xopen_in step_in step_in o_in_p o_in_n hold hold hold hold xdut.vf xdut.vq 0 ladder
 vstep_fb step_fb hold dc 0 ac 1
-xopen_fb hold hold step_fb step_fb o_fb_p o_fb_n xdut.vf xdut.vq 0 integrator1
+xopen_fb hold hold o_fb_p o_fb_n step_fb step_fb hold hold xdut.vf xdut.vq 0 ladder
 
 * node 2 from node 1, and from node 3
 vstep_a step_a hold dc 0 ac 1
-xopen_a step_a step_a hold hold o_a_p o_a_n xdut.vf xdut.vq 0 integrator2
+xopen_a hold hold step_a step_a o_a_p o_a_n hold hold xdut.vf xdut.vq 0 ladder
 vstep_b step_b hold dc 0 ac 1
-xopen_b hold hold step_b step_b o_b_p o_b_n xdut.vf xdut.vq 0 integrator2
+xopen_b hold hold hold hold o_b_p o_b_n step_b step_b xdut.vf xdut.vq 0 ladder
 
 * node 3 from node 2
 vstep_c step_c hold dc 0 ac 1
-xopen_c step_c step_c o_c_p o_c_n xdut.vf xdut.vq 0 integrator3
+xopen_c hold hold hold hold step_c step_c o_c_p o_c_n xdut.vf xdut.vq 0 ladder
 """
 PATHS = {"node1_from_input": "o_in", "node1_from_node2": "o_fb", "node2_from_node1": "o_a",
          "node2_from_node3": "o_b", "node3_from_node2": "o_c"}

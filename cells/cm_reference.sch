@@ -23,7 +23,7 @@ C {lab_pin.sym} 280 100 0 0 {name=l6 lab=vcm}
 C {lab_pin.sym} 320 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l8 lab=vss}
 T {b slice} 580 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MBP W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MBP W=4 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l9 lab=vf}
 C {lab_pin.sym} 580 -100 0 0 {name=l10 lab=vcm}
 C {lab_pin.sym} 620 -70 0 1 {name=l11 lab=vcm}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 580 100 0 0 {name=l14 lab=vcm}
 C {lab_pin.sym} 620 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l16 lab=vss}
 T {c slice} 880 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MCP W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MCP W=8 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 1 {name=l17 lab=vq}
 C {lab_pin.sym} 880 -100 0 0 {name=l18 lab=vcm}
 C {lab_pin.sym} 920 -70 0 1 {name=l19 lab=vcm}

@@ -17,7 +17,7 @@ C {iopin.sym} 0 -140 0 0 {name=p3 lab=vf}
 C {iopin.sym} 0 -110 0 0 {name=p4 lab=vq}
 C {iopin.sym} 0 -80 0 0 {name=p5 lab=vss}
 T {b, p side} 280 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=MBPP W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=MBPP W=4 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l1 lab=vf}
 C {lab_pin.sym} 280 -100 0 0 {name=l2 lab=p}
 C {lab_pin.sym} 320 -70 0 1 {name=l3 lab=p}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 280 100 0 0 {name=l6 lab=p}
 C {lab_pin.sym} 320 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l8 lab=vss}
 T {b, n side} 580 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MBPN W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MBPN W=4 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l9 lab=vf}
 C {lab_pin.sym} 580 -100 0 0 {name=l10 lab=n}
 C {lab_pin.sym} 620 -70 0 1 {name=l11 lab=n}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 580 100 0 0 {name=l14 lab=n}
 C {lab_pin.sym} 620 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l16 lab=vss}
 T {c, n to p} 880 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MCPP W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MCPP W=8 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 1 {name=l17 lab=vq}
 C {lab_pin.sym} 880 -100 0 0 {name=l18 lab=n}
 C {lab_pin.sym} 920 -70 0 1 {name=l19 lab=p}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 880 100 0 0 {name=l22 lab=n}
 C {lab_pin.sym} 920 130 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 920 100 0 1 {name=l24 lab=vss}
 T {c, p to n} 1180 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MCPN W=6 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MCPN W=8 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l25 lab=vq}
 C {lab_pin.sym} 1180 -100 0 0 {name=l26 lab=p}
 C {lab_pin.sym} 1220 -70 0 1 {name=l27 lab=n}

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {Q string} 0 -600 0 0 0.4 0.4 {}
-T {Hangs between vf and vt, so tap k sits at vt + (0.35 + 0.0203 k)(vf - vt) and the c inverters
+T {Hangs between vf and vt, so tap k sits at vt + (0.30 + 0.0219 k)(vf - vt) and the c inverters
 keep a fixed share of the ladder's overdrive at every cutoff code. 200 k in all keeps its
-current near 2 uA, under a quarter of the cutoff string's.} 0 -560 0 0 0.25 0.25 {}
+current near 2 uA, under a quarter of the cutoff string's. W = 0.69 um is a width that the
+kit draws and models.} 0 -560 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -480 0 0 {name=p1 lab=vf}
 C {iopin.sym} 0 -450 0 0 {name=p2 lab=vt}
 C {iopin.sym} 0 -420 0 0 {name=p3 lab=vss}
@@ -43,13 +44,13 @@ C {opin.sym} 400 -240 0 0 {name=p34 lab=t28}
 C {opin.sym} 400 -220 0 0 {name=p35 lab=t29}
 C {opin.sym} 400 -200 0 0 {name=p36 lab=t30}
 C {opin.sym} 400 -180 0 0 {name=p37 lab=t31}
-T {bottom, 2 x 35 k} 700 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=RB[1:0] W=1 L=106.5 model=res_high_po spiceprefix=X mult=1}
+T {bottom, 2 x 31 k} 700 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=RB[1:0] W=0.69 L=64.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l17 lab=t0,b1}
 C {lab_pin.sym} 700 30 0 1 {name=l18 lab=b1,vt}
 C {lab_pin.sym} 680 0 0 0 {name=l19 lab=vss}
-T {steps, 4.06 k} 900 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RS[31:0] W=1 L=11.3 model=res_high_po spiceprefix=X mult=1}
+T {steps, 4.48 k} 900 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RS[31:0] W=0.69 L=8.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l20 lab=vf,t31,t30,t29,t28,t27,t26,t25,t24,t23,t22,t21,t20,t19,t18,t17,t16,t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1}
 C {lab_pin.sym} 900 30 0 1 {name=l21 lab=t31,t30,t29,t28,t27,t26,t25,t24,t23,t22,t21,t20,t19,t18,t17,t16,t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1,t0}
 C {lab_pin.sym} 880 0 0 0 {name=l22 lab=vss}

@@ -16,28 +16,34 @@ xl1a n1p n1n vf vq vss node_load
 xl1b n1p n1n vf vq vss node_load
 xl1c n1p n1n vf vq vss node_load
 xl1d n1p n1n vf vq vss node_load
-xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
+xc1pa n1p vss sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 MF=1
+xc1pb n1p vss sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 MF=1
+xc1na n1n vss sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 MF=1
+xc1nb n1n vss sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 MF=1
 
 * node 2: the gyrated inductor, from node 1 crossed and from node 3
 xg12 n1n n1p n2p n2n vf vss transconductor
 xg32 n3p n3n n2p n2n vf vss transconductor
 xl2a n2p n2n vf vq vss node_load
 xl2b n2p n2n vf vq vss node_load
-xc2pa n2p vss sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2 MF=1
-xc2pb n2p vss sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2 MF=1
-xc2pc n2p vss sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2 MF=1
-xc2na n2n vss sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2 MF=1
-xc2nb n2n vss sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2 MF=1
-xc2nc n2n vss sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2 MF=1
+xc2pa n2p vss sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1
+xc2pb n2p vss sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1
+xc2pc n2p vss sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1
+xc2pd n2p vss sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1
+xc2na n2n vss sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1
+xc2nb n2n vss sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1
+xc2nc n2n vss sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1
+xc2nd n2n vss sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1
 
 * node 3: from node 2 crossed, load termination
 xg23 n2n n2p n3p n3n vf vss transconductor
 xt3 n3p n3n n3p n3n vf vss transconductor
 xl3a n3p n3n vf vq vss node_load
 xl3b n3p n3n vf vq vss node_load
-xc3p n3p vss sky130_fd_pr__cap_mim_m3_1 W=16.3 L=16.3 MF=1
-xc3n n3n vss sky130_fd_pr__cap_mim_m3_1 W=16.3 L=16.3 MF=1
+xc3pa n3p vss sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 MF=1
+xc3pb n3p vss sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 MF=1
+xc3na n3n vss sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 MF=1
+xc3nb n3n vss sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 MF=1
 
 * estimated wire loads until the ladder is extracted
 cw1p n1p vss 10f

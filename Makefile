@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists venv macro plots unit-test signoff test clean
+.PHONY: all netlists venv macro plots crossings unit-test signoff test clean
 
 all: macro
 
@@ -33,6 +33,12 @@ macro: venv netlists
 plots: venv netlists
 	signoff sim signoff/hogpass.toml tune --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/plots
 	$(PYTHON) -m hogpass.plot build/signoff/plots/spec/tune doc/response.png
+
+# Run each block's shortest testbench once at the crossings of the specification's ranges
+CROSSINGS := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high
+crossings: venv netlists
+	signoff sim corners/crossings.toml unit loops startup powerdown wake tune cmgain supply \
+	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 unit-test: venv
 	$(PYTHON) -m pytest -q tests

@@ -23,6 +23,9 @@ xqtree vdd vss q0 q1 q2 q3 q4 qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 
 + qt14 qt15 qt16 qt17 qt18 qt19 qt20 qt21 qt22 qt23 qt24 qt25 qt26 qt27 qt28 qt29 qt30 qt31 vq_ref tap_tree
 xqregulator vdd vss en nbias vq_ref vq vq_drive regulator
 
+* estimated wiring of vq across the ladder, until the macro is drawn
+cwvq vq vss 50f
+
 * filter and buffer
 xladder inp inn n1p n1n n2p n2n n3p n3n vf vq vss ladder
 xbuffer n3p n3n outp outn vf vss buffer

@@ -1,25 +1,27 @@
-Hogpass regulator loop gains at the lowest and highest codes
+Hogpass regulator loop gains at the four corners of the code ranges
 .include ../spice/hogpass.spice
 
 * codes from parameters, one bit a pin
-.param code=0
-.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
+.param fcode=0 qcode=0
+.param fcbit0={floor(fcode/1)-2*floor(fcode/2)} fcbit1={floor(fcode/2)-2*floor(fcode/4)}
+.param fcbit2={floor(fcode/4)-2*floor(fcode/8)} fcbit3={floor(fcode/8)-2*floor(fcode/16)} fcbit4={floor(fcode/16)-2*floor(fcode/32)}
+.param qbit0={floor(qcode/1)-2*floor(qcode/2)} qbit1={floor(qcode/2)-2*floor(qcode/4)}
+.param qbit2={floor(qcode/4)-2*floor(qcode/8)} qbit3={floor(qcode/8)-2*floor(qcode/16)} qbit4={floor(qcode/16)-2*floor(qcode/32)}
 
 * supply, enable and codes
 vsupply vdd 0 dc {vdd}
 ven en_source 0 dc {vdd}
 ren en_source en 100
-vfc0 fc0_source 0 dc {vdd*bit0}
-vfc1 fc1_source 0 dc {vdd*bit1}
-vfc2 fc2_source 0 dc {vdd*bit2}
-vfc3 fc3_source 0 dc {vdd*bit3}
-vfc4 fc4_source 0 dc {vdd*bit4}
-vq0 q0_source 0 dc {vdd*bit0}
-vq1 q1_source 0 dc {vdd*bit1}
-vq2 q2_source 0 dc {vdd*bit2}
-vq3 q3_source 0 dc {vdd*bit3}
-vq4 q4_source 0 dc {vdd*bit4}
+vfc0 fc0_source 0 dc {vdd*fcbit0}
+vfc1 fc1_source 0 dc {vdd*fcbit1}
+vfc2 fc2_source 0 dc {vdd*fcbit2}
+vfc3 fc3_source 0 dc {vdd*fcbit3}
+vfc4 fc4_source 0 dc {vdd*fcbit4}
+vq0 q0_source 0 dc {vdd*qbit0}
+vq1 q1_source 0 dc {vdd*qbit1}
+vq2 q2_source 0 dc {vdd*qbit2}
+vq3 q3_source 0 dc {vdd*qbit3}
+vq4 q4_source 0 dc {vdd*qbit4}
 rfc0 fc0_source fc0 100
 rfc1 fc1_source fc1 100
 rfc2 fc2_source fc2 100
@@ -52,80 +54,49 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* lowest codes
-alterparam code=0
-reset
+* every pairing of the lowest and highest codes, 50 points a decade
+foreach fccode 0 31
+  foreach qcode 0 31
+    alterparam fcode=$fccode
+    alterparam qcode=$qcode
+    reset
 
-alter vinjectf acmag=1
-alter iinjectf acmag=0
-alter vinjectq acmag=0
-alter iinjectq acmag=0
-ac dec 20 1e3 1e10
-let tv = -v(vf_drive)/v(vf)
-let tv_re = real(tv)
-let tv_im = imag(tv)
-wrdata vf_tv_0.txt tv_re tv_im
-alter vinjectf acmag=0
-alter iinjectf acmag=1
-ac dec 20 1e3 1e10
-let ti = i(vinjectf)/(1 - i(vinjectf))
-let ti_re = real(ti)
-let ti_im = imag(ti)
-wrdata vf_ti_0.txt ti_re ti_im
+    * vf loop, voltage then current injection
+    alter vinjectq acmag=0
+    alter iinjectq acmag=0
+    alter vinjectf acmag=1
+    alter iinjectf acmag=0
+    ac dec 50 1e3 1e10
+    let tv = -v(vf_drive)/v(vf)
+    let tv_re = real(tv)
+    let tv_im = imag(tv)
+    wrdata vf_tv_{$fccode}_{$qcode}.txt tv_re tv_im
+    alter vinjectf acmag=0
+    alter iinjectf acmag=1
+    ac dec 50 1e3 1e10
+    let ti = i(vinjectf)/(1 - i(vinjectf))
+    let ti_re = real(ti)
+    let ti_im = imag(ti)
+    wrdata vf_ti_{$fccode}_{$qcode}.txt ti_re ti_im
 
-alter vinjectq acmag=1
-alter iinjectq acmag=0
-alter vinjectf acmag=0
-alter iinjectf acmag=0
-ac dec 20 1e3 1e10
-let tv = -v(vq_drive)/v(vq)
-let tv_re = real(tv)
-let tv_im = imag(tv)
-wrdata vq_tv_0.txt tv_re tv_im
-alter vinjectq acmag=0
-alter iinjectq acmag=1
-ac dec 20 1e3 1e10
-let ti = i(vinjectq)/(1 - i(vinjectq))
-let ti_re = real(ti)
-let ti_im = imag(ti)
-wrdata vq_ti_0.txt ti_re ti_im
-
-* highest codes
-alterparam code=31
-reset
-
-alter vinjectf acmag=1
-alter iinjectf acmag=0
-alter vinjectq acmag=0
-alter iinjectq acmag=0
-ac dec 20 1e3 1e10
-let tv = -v(vf_drive)/v(vf)
-let tv_re = real(tv)
-let tv_im = imag(tv)
-wrdata vf_tv_31.txt tv_re tv_im
-alter vinjectf acmag=0
-alter iinjectf acmag=1
-ac dec 20 1e3 1e10
-let ti = i(vinjectf)/(1 - i(vinjectf))
-let ti_re = real(ti)
-let ti_im = imag(ti)
-wrdata vf_ti_31.txt ti_re ti_im
-
-alter vinjectq acmag=1
-alter iinjectq acmag=0
-alter vinjectf acmag=0
-alter iinjectf acmag=0
-ac dec 20 1e3 1e10
-let tv = -v(vq_drive)/v(vq)
-let tv_re = real(tv)
-let tv_im = imag(tv)
-wrdata vq_tv_31.txt tv_re tv_im
-alter vinjectq acmag=0
-alter iinjectq acmag=1
-ac dec 20 1e3 1e10
-let ti = i(vinjectq)/(1 - i(vinjectq))
-let ti_re = real(ti)
-let ti_im = imag(ti)
-wrdata vq_ti_31.txt ti_re ti_im
+    * vq loop, voltage then current injection
+    alter iinjectf acmag=0
+    alter vinjectq acmag=1
+    alter iinjectq acmag=0
+    ac dec 50 1e3 1e10
+    let tv = -v(vq_drive)/v(vq)
+    let tv_re = real(tv)
+    let tv_im = imag(tv)
+    wrdata vq_tv_{$fccode}_{$qcode}.txt tv_re tv_im
+    alter vinjectq acmag=0
+    alter iinjectq acmag=1
+    ac dec 50 1e3 1e10
+    let ti = i(vinjectq)/(1 - i(vinjectq))
+    let ti_re = real(ti)
+    let ti_im = imag(ti)
+    wrdata vq_ti_{$fccode}_{$qcode}.txt ti_re ti_im
+    alter iinjectq acmag=0
+  end
+end
 .endc
 .end

@@ -15,6 +15,8 @@ BITS = 5
 TOP_CODE = 2 ** BITS - 1
 TARGET_HZ = 250e6
 AC_SWEEP = "ac dec 40 1e6 3e9"
+Q_SCAN = (0, 4, 8, 12, 16, 20, 24, 28, TOP_CODE)
+TRIM_ROUNDS = 4
 
 
 def progress(text):
@@ -88,6 +90,20 @@ class Point:
     cutoff: float
     deviation: float
 
+    @property
+    def fc_margin(self):
+        """Codes from the fc code to the nearer end of its window."""
+        return min(self.fc_code, TOP_CODE - self.fc_code)
+
+    @property
+    def q_margin(self):
+        """Codes from the q code to the nearer end of its window."""
+        return min(self.q_code, TOP_CODE - self.q_code)
+
+
+class TrimError(measure.MeasureError):
+    """A trim that ends at a window's end or does not settle."""
+
 
 class Macro:
     """The macro in one ngspice session, driven through its code pins."""
@@ -104,14 +120,18 @@ class Macro:
             for bit in range(BITS):
                 self.session.run(f"alter v{pin}{bit} dc={self.vdd if code >> bit & 1 else 0}")
 
+    def sweep(self, command):
+        """Frequencies and differential output of an AC analysis at the codes last set."""
+        self.session.run(command)
+        f = self.session.vector("frequency").real
+        return f, self.session.vector("outp") - self.session.vector("outn")
+
     def response(self, fc_code, q_code):
         """AC response from the input pins to the output pins at the given codes."""
         key = (fc_code, q_code)
         if key not in self.points:
             self.set_codes(fc_code, q_code)
-            self.session.run(AC_SWEEP)
-            f = self.session.vector("frequency").real
-            h = self.session.vector("outp") - self.session.vector("outn")
+            f, h = self.sweep(AC_SWEEP)
             cutoff = measure.cutoff_hz(f, h)
             self.points[key] = Point(fc_code, q_code, f, h, cutoff, measure.deviation_db(f, h, cutoff))
             progress(f"fc code {fc_code:2d}, q code {q_code:2d}: cutoff {cutoff / 1e6:7.1f} MHz, "
@@ -119,38 +139,64 @@ class Macro:
         return self.points[key]
 
 
-def nearest_fc(macro, q_code, around=None, target=TARGET_HZ):
-    """The fc code whose cutoff is nearest the target: by bisection, or among codes near a given one."""
-    if around is None:
-        low, high = 0, TOP_CODE
-        while low < high:
-            middle = (low + high) // 2
-            if macro.response(middle, q_code).cutoff < target:
-                low = middle + 1
-            else:
-                high = middle
-        candidates = [code for code in (low - 1, low) if 0 <= code <= TOP_CODE]
-    else:
-        candidates = [code for code in range(around - 2, around + 3) if 0 <= code <= TOP_CODE]
-    return min(candidates, key=lambda code: abs(macro.response(code, q_code).cutoff - target))
+def descend(cost, code):
+    """Step to the cheaper neighbouring code until neither neighbour is cheaper."""
+    while True:
+        neighbours = [other for other in (code - 1, code + 1) if 0 <= other <= TOP_CODE]
+        cheapest = min(neighbours, key=cost)
+        if cost(cheapest) >= cost(code):
+            return code
+        code = cheapest
+
+
+def nearest_fc(macro, q_code, target=TARGET_HZ):
+    """The fc code whose cutoff is nearest the target, over the whole window."""
+    low, high = 0, TOP_CODE
+    while low < high:
+        middle = (low + high) // 2
+        if macro.response(middle, q_code).cutoff < target:
+            low = middle + 1
+        else:
+            high = middle
+
+    # A code out of order can mislead the bisection, so look two codes below where it ends
+    # and one above, and walk on while a neighbour is nearer.
+    distance = lambda code: abs(macro.response(code, q_code).cutoff - target)
+    start = min([code for code in range(low - 2, low + 2) if 0 <= code <= TOP_CODE], key=distance)
+    return descend(distance, start)
 
 
 def best_q(macro, fc_code):
-    """The q code of least deviation from the prototype: a coarse scan, then steps of 4, 2 and 1."""
-    best = min((0, 8, 16, 24, TOP_CODE), key=lambda code: macro.response(fc_code, code).deviation)
-    for step in (4, 2, 1):
-        codes = [code for code in (best - step, best, best + step) if 0 <= code <= TOP_CODE]
-        best = min(codes, key=lambda code: macro.response(fc_code, code).deviation)
-    return best
+    """The q code of least deviation from the prototype: every fourth code, then a walk down from each dip."""
+    deviation = lambda code: macro.response(fc_code, code).deviation
+    scan = [deviation(code) for code in Q_SCAN]
+    dips = [code for index, code in enumerate(Q_SCAN)
+            if scan[index] <= min(scan[max(index - 1, 0)], scan[min(index + 1, len(scan) - 1)])]
+    return min((descend(deviation, code) for code in dips), key=deviation)
 
 
 def trim(macro, target=TARGET_HZ):
-    """Cutoff code at a middle q code, then the q code, then the cutoff code again around the first."""
-    fc_code = nearest_fc(macro, 16, target=target)
+    """The fc and q codes, each searched again at the other's choice until neither moves."""
+    fc_code = nearest_fc(macro, (TOP_CODE + 1) // 2, target)
     q_code = best_q(macro, fc_code)
-    fc_code = nearest_fc(macro, q_code, around=fc_code, target=target)
-    progress(f"trimmed to fc code {fc_code}, q code {q_code}")
-    return macro.response(fc_code, q_code)
+    for _ in range(TRIM_ROUNDS):
+        fc_next = nearest_fc(macro, q_code, target)
+        q_next = best_q(macro, fc_next)
+        if (fc_next, q_next) == (fc_code, q_code):
+            break
+        progress(f"fc code {fc_code} and q code {q_code} moved to {fc_next} and {q_next}")
+        fc_code, q_code = fc_next, q_next
+    else:
+        raise TrimError(f"the trim still moved after {TRIM_ROUNDS} rounds, last to fc code {fc_code}, q code {q_code}")
+
+    # a code at a window's end may have its best beyond the window
+    if fc_code in (0, TOP_CODE):
+        raise TrimError(f"the cutoff nearest {target / 1e6:g} MHz is at fc code {fc_code}, an end of its window")
+    if q_code in (0, TOP_CODE):
+        raise TrimError(f"the least deviation is at q code {q_code}, an end of its window (fc code {fc_code})")
+    point = macro.response(fc_code, q_code)
+    progress(f"trimmed to fc code {fc_code}, q code {q_code} (margins {point.fc_margin} and {point.q_margin} codes)")
+    return point
 
 
 def open_macro(name, **deck):

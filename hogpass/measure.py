@@ -76,13 +76,17 @@ def cutoff_hz(f, h):
 
 
 def peaking_db(f, h, fc, upto=0.8):
-    """Largest rise of the gain above its DC value up to upto times fc; 0 for a falling response."""
+    """Largest rise of the gain above its DC value up to exactly upto times fc; 0 for a falling response."""
     f, gain = _pair(f, h)
     fc = _finite(fc, "cutoff")
-    window = f <= upto * fc
-    if fc <= 0 or not np.any(window):
-        raise MeasureError("the peaking window holds no point of the record")
-    return float(max(0.0, np.max(gain[window] - gain[0])))
+    edge = upto * fc
+    if fc <= 0 or not f[0] < edge <= f[-1]:
+        raise MeasureError(f"the peaking window up to {edge:g} Hz does not end inside the record")
+
+    # the window's end falls between points, so read the gain there by interpolation
+    top = np.interp(np.log10(edge), np.log10(f), gain)
+    highest = max(np.max(gain[f < edge]), top)
+    return float(max(0.0, highest - gain[0]))
 
 
 def deviation_db(f, h, fc, lo=0.1, hi=1.0):
@@ -172,61 +176,89 @@ def rejection_db(t, v, f_pass, f_stop, periods=None):
     return float(20 * np.log10(passband / stopband))
 
 
-def settling_time(t, v, t0, tol, final=None):
-    """Time after t0 at which v last leaves final +- tol; final is the mean of the last 2 % of the record."""
+def level_error_db(measured, expected, limit):
+    """Measured level over the expected one in dB, failing when further apart than limit."""
+    measured, expected = _finite(measured, "measured level"), _finite(expected, "expected level")
+    if measured <= 0 or expected <= 0:
+        raise MeasureError("a level must be positive to compare in dB")
+    error = float(20 * np.log10(measured / expected))
+    if abs(error) > limit:
+        raise MeasureError(f"the level {measured:.4g} is {error:+.2f} dB from the expected {expected:.4g}, "
+                           f"beyond {limit:g} dB")
+    return error
+
+
+def settling_time(t, v, t0, tol, final, flatness=0.25, tail=0.2):
+    """Time after t0 at which v last leaves final +- tol.
+
+    The record's last share tail must stay within flatness times tol of final, so that a slow
+    drift or a final value that the record never reaches fails rather than reads as settled.
+    """
     t = _scale(t, "time", positive=False)
     v = _array(v, "signal")
     if t.size != v.size:
         raise MeasureError("time and signal differ in length")
-    t0, tol = _finite(t0, "start"), _finite(tol, "tolerance")
+    t0, tol, final = _finite(t0, "start"), _finite(tol, "tolerance"), _finite(final, "final value")
     if tol <= 0 or not t[0] <= t0 < t[-1]:
         raise MeasureError("the tolerance must be positive and the start inside the record")
-    if final is None:
-        tail = t >= t[-1] - 0.02 * (t[-1] - t[0])
-        final = float(np.mean(v[tail]))
-    final = _finite(final, "final value")
+    if not 0 < flatness <= 1 or not 0 < tail < 1:
+        raise MeasureError("the flatness must lie in (0, 1] and the tail in (0, 1)")
+
+    # check the end of the record against the final value
+    end = t >= t[-1] - tail * (t[-1] - t[0])
+    stray = float(np.max(np.abs(v[end] - final)))
+    if stray > flatness * tol:
+        raise MeasureError(f"the record's last {tail:.0%} strays {stray:.3g} from the final value {final:.6g}, "
+                           f"more than {flatness * tol:.3g}")
+
+    # find the last exit from the band
     after = t >= t0
     outside = np.nonzero(after & (np.abs(v - final) > tol))[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
-    if last == t.size - 1:
-        raise MeasureError("the signal is still outside its band at the end of the record")
-    # interpolate the last exit from the band
     edge = final + np.sign(v[last] - final) * tol
     fraction = (v[last] - edge) / (v[last] - v[last + 1])
     return float(t[last] + fraction * (t[last + 1] - t[last]) - t0)
 
 
-def _crossing(f, loop):
+def crossings(f, loop):
+    """Frequency and phase margin in degrees at every fall of the loop gain through 1."""
     f = _scale(f, "frequency")
     loop = _array(loop, "loop gain", complex_ok=True)
     if f.size != loop.size:
         raise MeasureError("frequency and loop gain differ in length")
     magnitude = np.abs(loop)
+    if np.any(magnitude <= 0):
+        raise MeasureError("the loop gain has a zero magnitude")
     if magnitude[0] <= 1:
         raise MeasureError("the loop gain starts at or below 1, so it has no crossover")
-    below = np.nonzero(magnitude <= 1)[0]
-    if below.size == 0:
-        raise MeasureError("the loop gain never falls through 1")
-    index = below[0]
-    x = np.log10(f)
-    y = np.log10(magnitude)
-    fraction = y[index - 1] / (y[index - 1] - y[index])
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"the loop gain is still {magnitude[-1]:.3g} at {f[-1]:g} Hz, the sweep's top")
     phase = np.unwrap(np.angle(loop))
     if abs(phase[0]) > np.pi / 2:
         raise MeasureError("the loop gain's DC phase is not near 0, so its sign is wrong")
-    return x[index - 1] + fraction * (x[index] - x[index - 1]), phase[index - 1] + fraction * (phase[index] - phase[index - 1])
 
-
-def crossover_hz(f, loop):
-    """Frequency where the loop gain first falls through 1."""
-    return float(10 ** _crossing(f, loop)[0])
+    # interpolate each fall in log f and log gain
+    x, y = np.log10(f), np.log10(magnitude)
+    falls = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+    found = []
+    for index in falls:
+        fraction = y[index] / (y[index] - y[index + 1])
+        frequency = 10 ** (x[index] + fraction * (x[index + 1] - x[index]))
+        angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+        found.append((float(frequency), float(180 + np.degrees(angle))))
+    return found
 
 
 def phase_margin_deg(f, loop):
-    """180 degrees plus the loop gain's phase at its crossover."""
-    return float(180 + np.degrees(_crossing(f, loop)[1]))
+    """Least phase margin over every crossover of the loop gain."""
+    return min(margin for _, margin in crossings(f, loop))
+
+
+def crossover_hz(f, loop):
+    """Frequency of the crossover with the least phase margin."""
+    return min(crossings(f, loop), key=lambda crossing: crossing[1])[0]
 
 
 def worst(values, sense):

@@ -8,6 +8,7 @@ PEAK_V = 0.0375
 ENABLE_S = 10e-9
 TONES_S = 2.0e-6
 PERIODS = 5
+TONE_LIMIT_DB = 1.0
 
 
 def run():
@@ -27,15 +28,22 @@ def run():
     point = bench.trim(macro)
     macro.set_codes(point.fc_code, point.q_code)
 
+    # passband tone that the trimmed AC response predicts for 2 x PEAK_V differential
+    _, gain = macro.sweep(f"ac lin 1 {PASS_HZ:g} {PASS_HZ:g}")
+    expected = abs(gain[0]) * 2 * PEAK_V
+
     # from enable, tones after the wake-up time, five passband periods kept
     stop = TONES_S + (1 + PERIODS) / PASS_HZ
     macro.session.run(f"tran 50p {stop:g} {TONES_S + 1 / PASS_HZ - 1e-9:g} 50p")
     time = macro.session.vector("time").real
     output = (macro.session.vector("outp") - macro.session.vector("outn")).real
     rejection = measure.rejection_db(time, output, PASS_HZ, ALIAS_HZ, periods=PERIODS)
-    bench.report({"rejection_db": rejection,
-                  "pass_tone_mv": measure.tone_amplitude(time, output, PASS_HZ, periods=PERIODS) * 1e3,
-                  "fc_code": point.fc_code, "q_code": point.q_code})
+    tone = measure.tone_amplitude(time, output, PASS_HZ, periods=PERIODS)
+    bench.progress(f"{PASS_HZ / 1e6:g} MHz tone {tone * 1e3:.2f} mV after enable, {expected * 1e3:.2f} mV from AC")
+    error = measure.level_error_db(tone, expected, TONE_LIMIT_DB)
+
+    bench.report({"rejection_db": rejection, "pass_tone_mv": tone * 1e3, "pass_tone_ac_mv": expected * 1e3,
+                  "pass_tone_error_db": error, "fc_code": point.fc_code, "q_code": point.q_code})
 
 
 if __name__ == "__main__":

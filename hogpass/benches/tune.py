@@ -4,6 +4,8 @@ import numpy as np
 
 from hogpass import bench, measure
 
+DENSE_POINTS = 201
+
 
 def run():
     macro = bench.open_macro("tune")
@@ -12,12 +14,21 @@ def run():
     # response at the trimmed codes
     figures = {
         "cutoff_mhz": point.cutoff / 1e6,
-        "peaking_db": measure.peaking_db(point.f, point.h, point.cutoff),
         "dc_gain_db": measure.dc_gain_db(point.f, point.h),
         "deviation_db": point.deviation,
         "fc_code": point.fc_code,
         "q_code": point.q_code,
+        "fc_margin": point.fc_margin,
+        "q_margin": point.q_margin,
     }
+
+    # peaking up to exactly 0.8 fc, on a dense sweep merged into the trimmed response
+    macro.set_codes(point.fc_code, point.q_code)
+    dense_f, dense_h = macro.sweep(f"ac lin {DENSE_POINTS} {0.5 * point.cutoff:.6g} {point.cutoff:.6g}")
+    f, index = np.unique(np.concatenate([point.f, dense_f]), return_index=True)
+    h = np.concatenate([point.h, dense_h])[index]
+    figures["peaking_db"] = measure.peaking_db(f, h, point.cutoff)
+    bench.progress(f"peaking {figures['peaking_db']:.3f} dB up to {0.8 * point.cutoff / 1e6:.1f} MHz")
 
     # keep the trimmed response for plots
     np.savetxt(bench.folder() / "response.txt", np.column_stack([point.f, point.h.real, point.h.imag]),

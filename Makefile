@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists venv macro plots crossings unit-test signoff test clean
+.PHONY: all netlists venv macro plots crossings unit-test signoff test clean layout
 
 all: macro
 
@@ -39,6 +39,22 @@ CROSSINGS := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high
 crossings: venv netlists
 	signoff sim corners/crossings.toml unit loops startup powerdown wake tune cmgain supply \
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+
+# Draw the ladder core in Magic. Magic exits 0 after a Tcl error, so the old GDS is removed
+# first and the new one must exist afterwards.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/ladder.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ladder.tcl < /dev/null
+	@test -s build/layout/ladder.gds || { echo "layout/ladder.tcl wrote no GDS"; exit 1; }
+
+# Picture of the drawn ladder
+doc/ladder_layout.png: layout/ladder.tcl layout/plot.py
+	$(MAKE) layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ladder.gds $@
 
 unit-test: venv
 	$(PYTHON) -m pytest -q tests

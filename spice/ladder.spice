@@ -45,11 +45,4 @@ xc3pb n3p vss sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 MF=1
 xc3na n3n vss sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 MF=1
 xc3nb n3n vss sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 MF=1
 
-* estimated wire loads until the ladder is extracted
-cw1p n1p vss 10f
-cw1n n1n vss 10f
-cw2p n2p vss 10f
-cw2n n2n vss 10f
-cw3p n3p vss 10f
-cw3n n3n vss 10f
 .ends ladder

@@ -1,0 +1,144 @@
+"""Drawn ladder core: integrator common-mode gain and node capacitance."""
+
+import math
+import os
+
+import numpy as np
+
+from hogpass import bench, measure
+from hogpass.spice import Session, SimulationError, signoff_files
+
+# vf and vq of the macro at fc and q codes (0, 0), (0, 31), (31, 0) and (31, 31), from the
+# operating point of the macro's schematic at those codes: a copy of the loops deck with an
+# op print, run as `signoff sim ... --corner tt,ss_cold,ff_hot --samples 0`. The strings
+# set these ends, so the table must follow any change to them.
+WINDOW = {
+    "tt": ((1.1142, 0.9531), (1.1142, 1.1093), (1.5358, 1.0579), (1.5358, 1.5206)),
+    "ss_cold": ((1.2514, 1.1152), (1.2514, 1.2404), (1.5983, 1.2018), (1.5983, 1.5774)),
+    "ff_hot": ((0.9354, 0.7358), (0.9354, 0.9372), (1.4606, 0.8650), (1.4606, 1.4499)),
+}
+CODES = ((0, 0), (0, 31), (31, 0), (31, 31))
+CAP_HZ = 100e6
+
+# Open-loop copies of the ladder. The closed copy has its inputs and nodes tied together, so
+# it sits at the level where a node, its input and its neighbours agree, and every copy
+# holds its other nodes there. One common-mode step or one differential drive a copy.
+STRUCTURES = """
+* operating level
+xclosed level level level level level level level level vf vq 0 ladder
+ehold hold 0 level 0 1
+
+* node 1 from the input pair, and from node 2
+vstep_in step_in hold dc 0 ac 1
+xopen_in step_in step_in o_in_p o_in_n hold hold hold hold vf vq 0 ladder
+vstep_fb step_fb hold dc 0 ac 1
+xopen_fb hold hold o_fb_p o_fb_n step_fb step_fb hold hold vf vq 0 ladder
+
+* node 2 from node 1, and from node 3
+vstep_a step_a hold dc 0 ac 1
+xopen_a hold hold step_a step_a o_a_p o_a_n hold hold vf vq 0 ladder
+vstep_b step_b hold dc 0 ac 1
+xopen_b hold hold hold hold o_b_p o_b_n step_b step_b vf vq 0 ladder
+
+* node 3 from node 2
+vstep_c step_c hold dc 0 ac 1
+xopen_c hold hold hold hold step_c step_c o_c_p o_c_n vf vq 0 ladder
+
+* each node driven differentially, its neighbours held
+vdrive1p d1p hold dc 0 ac 0.5
+vdrive1n d1n hold dc 0 ac -0.5
+xdrive1 hold hold d1p d1n hold hold hold hold vf vq 0 ladder
+vdrive2p d2p hold dc 0 ac 0.5
+vdrive2n d2n hold dc 0 ac -0.5
+xdrive2 hold hold hold hold d2p d2n hold hold vf vq 0 ladder
+vdrive3p d3p hold dc 0 ac 0.5
+vdrive3n d3n hold dc 0 ac -0.5
+xdrive3 hold hold hold hold hold hold d3p d3n vf vq 0 ladder
+"""
+PATHS = {"node1_from_input": "o_in", "node1_from_node2": "o_fb", "node2_from_node1": "o_a",
+         "node2_from_node3": "o_b", "node3_from_node2": "o_c"}
+
+
+def deck():
+    header, netlist = signoff_files()
+    return f"""* hogpass core testbench
+.include {header}
+.include {netlist}
+
+* window ends from sources
+vvf vf 0 dc 1.2
+vvq vq 0 dc 1.0
+{STRUCTURES}
+.end
+"""
+
+
+def window(corner):
+    if corner not in WINDOW:
+        raise SimulationError(f"no window ends are tabled for corner {corner}")
+    return WINDOW[corner]
+
+
+def gains(session):
+    """Common-mode gain of each path at the lowest frequency of the last AC run."""
+    result = {}
+    for name, node in PATHS.items():
+        common = (session.vector(f"{node}_p") + session.vector(f"{node}_n")) / 2
+        result[name] = float(np.abs(common[0]))
+    return result
+
+
+def capacitances(session):
+    """Each node's capacitance a side, in fF, from its admittance at the last AC run's top frequency."""
+    omega = 2 * math.pi * CAP_HZ
+    result = {}
+    for node in (1, 2, 3):
+        current = -session.vector(f"i(vdrive{node}p)")[-1]
+        result[node] = float(np.imag(current / 0.5) / omega * 1e15)
+    return result
+
+
+def run():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    ends = window(corner)
+    work = bench.folder()
+    path = work / "core.sp"
+    path.write_text(deck())
+    session = Session(work / "core.ngspice.log")
+    session.load(path)
+
+    # every end of the two windows
+    worst = {name: 0.0 for name in PATHS}
+    for (fc_code, q_code), (vf, vq) in zip(CODES, ends):
+        session.run(f"alter vvf dc={vf}")
+        session.run(f"alter vvq dc={vq}")
+        session.run("op")
+        level = float(np.real(session.vector("level")[0]))
+        session.run("ac lin 1 1e3 1e3")
+        point = gains(session)
+        for name, value in point.items():
+            worst[name] = measure.worst([worst[name], value], "max")
+        bench.progress(f"fc code {fc_code:2d}, q code {q_code:2d} (vf {vf:.3f} V, vq {vq:.3f} V): level {level:.3f} V, "
+                       + ", ".join(f"{name} {value:.3f}" for name, value in point.items()))
+
+    # node capacitance at the middle of the windows
+    vf = sum(end[0] for end in ends) / len(ends)
+    vq = sum(end[1] for end in ends) / len(ends)
+    session.run(f"alter vvf dc={vf}")
+    session.run(f"alter vvq dc={vq}")
+    session.run(f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}")
+    node = capacitances(session)
+    bench.progress(f"node capacitance a side at vf {vf:.3f} V, vq {vq:.3f} V: "
+                   + ", ".join(f"node {k} {value:.1f} fF" for k, value in node.items()))
+    session.close()
+
+    figures = {"cm_gain": measure.worst(worst.values(), "max")}
+    figures.update({f"cm_gain_{name}": value for name, value in worst.items()})
+    figures.update({f"node{k}_ff": value for k, value in node.items()})
+    figures["node2_over_node1"] = node[2] / node[1]
+    figures["node3_over_node1"] = node[3] / node[1]
+    bench.report(figures)
+
+
+if __name__ == "__main__":
+    bench.main(run)

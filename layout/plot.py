@@ -1,0 +1,57 @@
+"""Ladder layout picture."""
+
+import argparse
+
+import klayout.db as db
+import klayout.lay as lay
+
+# GDS layer, colour, and fill pattern index of each drawn layer
+LAYERS = [
+    ("64/20", "#c8e6c9", 1, "nwell"),
+    ("65/20", "#4caf50", 0, "diff"),
+    ("65/44", "#2e7d32", 0, "tap"),
+    ("66/20", "#e53935", 0, "poly"),
+    ("67/20", "#8e24aa", 5, "li"),
+    ("68/20", "#1e88e5", 5, "met1"),
+    ("69/20", "#fb8c00", 9, "met2"),
+    ("70/20", "#6d4c41", 9, "met3"),
+    ("89/44", "#fdd835", 1, "capm"),
+    ("71/20", "#00acc1", 9, "met4"),
+]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--window", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"),
+                        help="region in um; the whole cell by default")
+    args = parser.parse_args()
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    index = view.load_layout(args.gds, True)
+    view.max_hier()
+    for spec, colour, pattern, name in LAYERS:
+        layer, datatype = (int(part) for part in spec.split("/"))
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@{index + 1}"
+        props.name = name
+        props.fill_color = props.frame_color = int(colour[1:], 16)
+        props.dither_pattern = pattern
+        props.transparent = False
+        view.insert_layer(view.end_layers(), props)
+
+    top = view.cellview(index).layout().top_cell()
+    box = top.dbbox() if args.window is None else db.DBox(*args.window)
+    height = max(1, int(args.width * box.height() / box.width()))
+    view.zoom_box(box)
+    print(f"drawing {args.gds} ({box.width():.1f} x {box.height():.1f} um) to {args.png}")
+    view.save_image(args.png, args.width, height)
+
+
+if __name__ == "__main__":
+    main()

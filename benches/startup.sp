@@ -5,9 +5,9 @@ Bias start-up, slow supply ramp against an enable edge
 * Slow ramp, en tied to the ramping supply
 vramp ramp 0 pwl(0 0 {tramp} {vdd})
 vcell1 ramp vdd1 0
-xramp vdd1 0 vdd1 nbias1 pbias1 bias
+xramp vdd1 0 vdd1 nbias1 pbias1 pcas1 bias
 
-* Mirror loads of the ramp instance
+* Mirror loads of the ramp instance, copies of M6 and cascoded copies of M4
 xnload1a drain1a nbias1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xnload1b drain1b nbias1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xnload1c drain1c nbias1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
@@ -16,10 +16,14 @@ vnsense1a ramp drain1a 0
 vnsense1b ramp drain1b 0
 vnsense1c ramp drain1c 0
 vnsense1d ramp drain1d 0
-xpload1a source1a pbias1 ramp ramp sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xpload1b source1b pbias1 ramp ramp sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xpload1c source1c pbias1 ramp ramp sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xpload1d source1d pbias1 ramp ramp sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xpload1a cas1a pbias1 ramp ramp sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas1a source1a pcas1 cas1a ramp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpload1b cas1b pbias1 ramp ramp sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas1b source1b pcas1 cas1b ramp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpload1c cas1c pbias1 ramp ramp sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas1c source1c pcas1 cas1c ramp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpload1d cas1d pbias1 ramp ramp sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas1d source1d pcas1 cas1d ramp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
 vpsense1a source1a 0 0
 vpsense1b source1b 0 0
 vpsense1c source1c 0 0
@@ -28,15 +32,16 @@ vpsense1d source1d 0 0
 * Estimated routing to the consumers
 cwiren1 nbias1 0 100f
 cwirep1 pbias1 ramp 100f
+cwirec1 pcas1 ramp 100f
 
 * Supply up from the start, en edge later
 vsupply supply 0 {vdd}
 vcell2 supply vdd2 0
 venable enable 0 pwl(0 0 {tedge} 0 {tedge+2n} {vdd})
 renable enable en2 100
-xedge vdd2 0 en2 nbias2 pbias2 bias
+xedge vdd2 0 en2 nbias2 pbias2 pcas2 bias
 
-* Mirror loads of the edge instance
+* Mirror loads of the edge instance, copies of M6 and cascoded copies of M4
 xnload2a drain2a nbias2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xnload2b drain2b nbias2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xnload2c drain2c nbias2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
@@ -45,10 +50,14 @@ vnsense2a supply drain2a 0
 vnsense2b supply drain2b 0
 vnsense2c supply drain2c 0
 vnsense2d supply drain2d 0
-xpload2a source2a pbias2 supply supply sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xpload2b source2b pbias2 supply supply sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xpload2c source2c pbias2 supply supply sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xpload2d source2d pbias2 supply supply sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xpload2a cas2a pbias2 supply supply sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas2a source2a pcas2 cas2a supply sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpload2b cas2b pbias2 supply supply sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas2b source2b pcas2 cas2b supply sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpload2c cas2c pbias2 supply supply sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas2c source2c pcas2 cas2c supply sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpload2d cas2d pbias2 supply supply sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas2d source2d pcas2 cas2d supply sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
 vpsense2a source2a 0 0
 vpsense2b source2b 0 0
 vpsense2c source2c 0 0
@@ -57,6 +66,7 @@ vpsense2d source2d 0 0
 * Estimated routing to the consumers
 cwiren2 nbias2 0 100f
 cwirep2 pbias2 supply 100f
+cwirec2 pcas2 supply 100f
 
 .control
 set num_threads=1

@@ -10,112 +10,146 @@ C {iopin.sym} -400 -420 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -380 0 0 {name=p3 lab=en}
 C {opin.sym} -400 -340 0 0 {name=p4 lab=nbias}
 C {opin.sym} -400 -300 0 0 {name=p5 lab=pbias}
+C {opin.sym} -400 -260 0 0 {name=p6 lab=pcas}
 
 T {Enable inverter} -120 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -420 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -450 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -80 -420 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} -120 -420 0 0 {name=l3 lab=en}
-C {lab_pin.sym} -80 -390 0 1 {name=l4 lab=en_n}
+C {lab_pin.sym} -120 -420 0 0 {name=l2 lab=en}
+C {lab_pin.sym} -80 -390 0 1 {name=l3 lab=en_n}
+C {lab_pin.sym} -80 -420 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -320 0 0 {name=M8 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -350 0 1 {name=l5 lab=en_n}
 C {lab_pin.sym} -120 -320 0 0 {name=l6 lab=en}
-C {lab_pin.sym} -80 -320 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} -80 -290 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} -80 -290 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} -80 -320 0 1 {name=l8 lab=vss}
 T {L 0.5 keeps leakage low with en held low} -120 -260 0 0 0.2 0.2 {}
 
 T {Beta multiplier} 180 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -420 0 0 {name=M3 W=8 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -420 0 0 {name=M3 W=60 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -450 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 220 -420 0 1 {name=l10 lab=vdd}
-C {lab_pin.sym} 180 -420 0 0 {name=l11 lab=pbias}
-C {lab_pin.sym} 220 -390 0 1 {name=l12 lab=core}
+C {lab_pin.sym} 180 -420 0 0 {name=l10 lab=pbias}
+C {lab_pin.sym} 220 -390 0 1 {name=l11 lab=m3d}
+C {lab_pin.sym} 220 -420 0 1 {name=l12 lab=vdd}
 T {copy of M4} 240 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=M1 W=32 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -330 0 1 {name=l13 lab=core}
-C {lab_pin.sym} 180 -300 0 0 {name=l14 lab=core}
-C {lab_pin.sym} 220 -300 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 220 -270 0 1 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -320 0 0 {name=M3C W=60 L=0.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -350 0 1 {name=l13 lab=m3d}
+C {lab_pin.sym} 180 -320 0 0 {name=l14 lab=pcas}
+C {lab_pin.sym} 220 -290 0 1 {name=l15 lab=ncas}
+C {lab_pin.sym} 220 -320 0 1 {name=l16 lab=vdd}
+T {cascode, so the copy does not see vdd} 240 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 220 -220 0 0 {name=RN W=0.69 L=30.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 220 -250 0 1 {name=l17 lab=ncas}
+C {lab_pin.sym} 220 -190 0 1 {name=l18 lab=core}
+C {lab_pin.sym} 200 -220 0 0 {name=l19 lab=vss}
+T {15 k, lifts ncas about 0.2 V above core
+for the gate of M2C} 240 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M1 W=32 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 1 {name=l20 lab=core}
+C {lab_pin.sym} 180 -100 0 0 {name=l21 lab=core}
+C {lab_pin.sym} 220 -70 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 220 -100 0 1 {name=l23 lab=vss}
 T {W/L 16 holds the core in moderate inversion,
-so the corner spread of I_b stays inside 10 to 20 uA} 240 -290 0 0 0.2 0.2 {}
+so the corner spread of I_b stays inside 10 to 20 uA} 240 -90 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=M4 W=8 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -450 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 620 -420 0 1 {name=l18 lab=vdd}
-C {lab_pin.sym} 580 -420 0 0 {name=l19 lab=pbias}
-C {lab_pin.sym} 620 -390 0 1 {name=l20 lab=pbias}
-T {pbias diode, copied by every consumer} 640 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M2 W=128 L=2 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 1 {name=l21 lab=pbias}
-C {lab_pin.sym} 580 -300 0 0 {name=l22 lab=core}
-C {lab_pin.sym} 620 -300 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 620 -270 0 1 {name=l24 lab=degen}
-T {K = 4 against M1} 640 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 -180 0 0 {name=R1 W=1.41 L=16.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 620 -210 0 1 {name=l25 lab=degen}
-C {lab_pin.sym} 620 -150 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 600 -180 0 0 {name=l27 lab=vss}
-T {about 4 kohm, sets I_b near 14 uA at tt} 640 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -420 0 0 {name=M4 W=60 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -450 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 580 -420 0 0 {name=l25 lab=pbias}
+C {lab_pin.sym} 620 -390 0 1 {name=l26 lab=pbias}
+C {lab_pin.sym} 620 -420 0 1 {name=l27 lab=vdd}
+T {pbias diode, copied by every PMOS consumer.
+lvt and W/L 30 keep vdd - pbias near 0.7 V at ss_cold,
+which leaves room for the cascodes} 640 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 -320 0 0 {name=RP W=0.69 L=30.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 -350 0 1 {name=l28 lab=pbias}
+C {lab_pin.sym} 620 -290 0 1 {name=l29 lab=pcas}
+C {lab_pin.sym} 600 -320 0 0 {name=l30 lab=vss}
+T {15 k, pcas sits about 0.2 V below pbias,
+so each cascoded copy keeps 0.15 V
+across its lower device} 640 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -220 0 0 {name=M2C W=32 L=1 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -250 0 1 {name=l31 lab=pcas}
+C {lab_pin.sym} 580 -220 0 0 {name=l32 lab=ncas}
+C {lab_pin.sym} 620 -190 0 1 {name=l33 lab=m2d}
+C {lab_pin.sym} 620 -220 0 1 {name=l34 lab=vss}
+T {cascode, so M2 does not see vdd} 640 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M2 W=128 L=2 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -130 0 1 {name=l35 lab=m2d}
+C {lab_pin.sym} 580 -100 0 0 {name=l36 lab=core}
+C {lab_pin.sym} 620 -70 0 1 {name=l37 lab=degen}
+C {lab_pin.sym} 620 -100 0 1 {name=l38 lab=vss}
+T {K = 4 against M1} 640 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 20 0 0 {name=R1 W=1.41 L=16.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 -10 0 1 {name=l39 lab=degen}
+C {lab_pin.sym} 620 50 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 600 20 0 0 {name=l41 lab=vss}
+T {about 4 kohm, sets I_b near 13 uA at tt} 640 10 0 0 0.2 0.2 {}
 
 T {nbias output} 980 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -420 0 0 {name=M5 W=8 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -450 0 1 {name=l28 lab=vdd}
-C {lab_pin.sym} 1020 -420 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 980 -420 0 0 {name=l30 lab=pbias}
-C {lab_pin.sym} 1020 -390 0 1 {name=l31 lab=nbias}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -420 0 0 {name=M5 W=60 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -450 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 980 -420 0 0 {name=l43 lab=pbias}
+C {lab_pin.sym} 1020 -390 0 1 {name=l44 lab=m5d}
+C {lab_pin.sym} 1020 -420 0 1 {name=l45 lab=vdd}
 T {copy of M4} 1040 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M6 W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -330 0 1 {name=l32 lab=nbias}
-C {lab_pin.sym} 980 -300 0 0 {name=l33 lab=nbias}
-C {lab_pin.sym} 1020 -300 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 1020 -270 0 1 {name=l35 lab=vss}
-T {nbias diode, copied by every consumer} 1040 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -320 0 0 {name=M5C W=60 L=0.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -350 0 1 {name=l46 lab=m5d}
+C {lab_pin.sym} 980 -320 0 0 {name=l47 lab=pcas}
+C {lab_pin.sym} 1020 -290 0 1 {name=l48 lab=nbias}
+C {lab_pin.sym} 1020 -320 0 1 {name=l49 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M6 W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 1 {name=l50 lab=nbias}
+C {lab_pin.sym} 980 -200 0 0 {name=l51 lab=nbias}
+C {lab_pin.sym} 1020 -170 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1020 -200 0 1 {name=l53 lab=vss}
+T {nbias diode, copied by every NMOS consumer} 1040 -190 0 0 0.2 0.2 {}
 
-T {Start-up} 180 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 20 0 0 {name=M9 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -10 0 1 {name=l36 lab=vdd}
-C {lab_pin.sym} 220 20 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 180 20 0 0 {name=l38 lab=en_n}
-C {lab_pin.sym} 220 50 0 1 {name=l39 lab=arm}
-C {sky130_fd_pr/pfet_01v8.sym} 200 140 0 0 {name=M10 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 110 0 1 {name=l40 lab=arm}
-C {lab_pin.sym} 220 140 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 180 140 0 0 {name=l42 lab=nbias}
-C {lab_pin.sym} 220 170 0 1 {name=l43 lab=kick}
+T {Start-up} 180 140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=M9 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 190 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 180 220 0 0 {name=l55 lab=en_n}
+C {lab_pin.sym} 220 250 0 1 {name=l56 lab=arm}
+C {lab_pin.sym} 220 220 0 1 {name=l57 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 340 0 0 {name=M10 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 310 0 1 {name=l58 lab=arm}
+C {lab_pin.sym} 180 340 0 0 {name=l59 lab=nbias}
+C {lab_pin.sym} 220 370 0 1 {name=l60 lab=kick}
+C {lab_pin.sym} 220 340 0 1 {name=l61 lab=vdd}
 T {Gate on nbias leaves this pull-up near threshold
 while the bias runs, and L 8 keeps its current
-to about 0.1 uA at ff_hot} 240 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=M11 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 230 0 1 {name=l44 lab=kick}
-C {lab_pin.sym} 180 260 0 0 {name=l45 lab=core}
-C {lab_pin.sym} 220 260 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 220 290 0 1 {name=l47 lab=vss}
-T {1/16 of M1 outruns M10 once core is up} 240 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M12 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 230 0 1 {name=l48 lab=kick}
-C {lab_pin.sym} 580 260 0 0 {name=l49 lab=en_n}
-C {lab_pin.sym} 620 260 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 620 290 0 1 {name=l51 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 80 0 0 {name=M13 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 50 0 1 {name=l52 lab=pbias}
-C {lab_pin.sym} 580 80 0 0 {name=l53 lab=kick}
-C {lab_pin.sym} 620 80 0 1 {name=l54 lab=vss}
-C {lab_pin.sym} 620 110 0 1 {name=l55 lab=vss}
-T {injector, pulls pbias down while core is low} 640 70 0 0 0.2 0.2 {}
+to about 0.1 uA at ff_hot} 240 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=M11 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 430 0 1 {name=l62 lab=kick}
+C {lab_pin.sym} 180 460 0 0 {name=l63 lab=core}
+C {lab_pin.sym} 220 490 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 220 460 0 1 {name=l65 lab=vss}
+T {1/16 of M1 outruns M10 once core is up} 240 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 460 0 0 {name=M12 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 430 0 1 {name=l66 lab=kick}
+C {lab_pin.sym} 580 460 0 0 {name=l67 lab=en_n}
+C {lab_pin.sym} 620 490 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 620 460 0 1 {name=l69 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 280 0 0 {name=M13 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 250 0 1 {name=l70 lab=pbias}
+C {lab_pin.sym} 580 280 0 0 {name=l71 lab=kick}
+C {lab_pin.sym} 620 310 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 620 280 0 1 {name=l73 lab=vss}
+T {injector, pulls pbias down while core is low} 640 270 0 0 0.2 0.2 {}
 
-T {Power-down clamps} 980 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 20 0 0 {name=M14 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -10 0 1 {name=l56 lab=vdd}
-C {lab_pin.sym} 1020 20 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 980 20 0 0 {name=l58 lab=en}
-C {lab_pin.sym} 1020 50 0 1 {name=l59 lab=pbias}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 140 0 0 {name=M15 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 110 0 1 {name=l60 lab=core}
-C {lab_pin.sym} 980 140 0 0 {name=l61 lab=en_n}
-C {lab_pin.sym} 1020 140 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 1020 170 0 1 {name=l63 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=M16 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 230 0 1 {name=l64 lab=nbias}
-C {lab_pin.sym} 980 260 0 0 {name=l65 lab=en_n}
-C {lab_pin.sym} 1020 260 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 1020 290 0 1 {name=l67 lab=vss}
+T {Power-down clamps} 980 140 0 0 0.3 0.3 {}
+T {pcas follows pbias through RP, and ncas follows core through RN} 980 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 220 0 0 {name=M14 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 190 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 980 220 0 0 {name=l75 lab=en}
+C {lab_pin.sym} 1020 250 0 1 {name=l76 lab=pbias}
+C {lab_pin.sym} 1020 220 0 1 {name=l77 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 340 0 0 {name=M15 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 310 0 1 {name=l78 lab=core}
+C {lab_pin.sym} 980 340 0 0 {name=l79 lab=en_n}
+C {lab_pin.sym} 1020 370 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 1020 340 0 1 {name=l81 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=M16 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 430 0 1 {name=l82 lab=nbias}
+C {lab_pin.sym} 980 460 0 0 {name=l83 lab=en_n}
+C {lab_pin.sym} 1020 490 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 1020 460 0 1 {name=l85 lab=vss}

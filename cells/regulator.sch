@@ -105,46 +105,21 @@ C {lab_pin.sym} 830 400 0 0 {name=l54 lab=nbl}
 C {lab_pin.sym} 870 430 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 870 400 0 1 {name=l56 lab=vss}
 
-T {level shift} 1240 -330 0 0 0.3 0.3 {}
-T {lvt follower, so n1 sits near
-the mirror's own level and M6
-can still pull pg to 0.1 V} 1240 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -200 0 0 {name=MSF W=16 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 -230 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1280 -200 0 0 {name=l58 lab=n1}
-C {lab_pin.sym} 1320 -170 0 1 {name=l59 lab=n1s}
-C {lab_pin.sym} 1320 -200 0 1 {name=l60 lab=vss}
-T {one bias copy} 1350 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MSB W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 70 0 1 {name=l61 lab=n1s}
-C {lab_pin.sym} 1280 100 0 0 {name=l62 lab=nbl}
-C {lab_pin.sym} 1320 130 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1320 100 0 1 {name=l64 lab=vss}
-
 T {second stage} 1540 -330 0 0 0.3 0.3 {}
-T {90 uA keeps the pg pole above
-the crossover at 10 uA of bias} 1540 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M8 W=24 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -230 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 1620 -170 0 1 {name=l66 lab=pb}
-C {lab_pin.sym} 1580 -200 0 0 {name=l67 lab=pb}
-C {lab_pin.sym} 1620 -200 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M7 W=24 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 -230 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 1920 -170 0 1 {name=l70 lab=pg}
-C {lab_pin.sym} 1880 -200 0 0 {name=l71 lab=pb}
-C {lab_pin.sym} 1920 -200 0 1 {name=l72 lab=vdd}
-T {six bias copies} 1650 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M8B W=24 L=2 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 70 0 1 {name=l73 lab=pb}
-C {lab_pin.sym} 1580 100 0 0 {name=l74 lab=nbl}
-C {lab_pin.sym} 1620 130 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1620 100 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=M6 W=30 L=0.5 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 70 0 1 {name=l77 lab=pg}
-C {lab_pin.sym} 1880 100 0 0 {name=l78 lab=n1s}
-C {lab_pin.sym} 1920 130 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 1920 100 0 1 {name=l80 lab=vss}
+T {PMOS common source with a sink of six bias copies. It holds n1 one lvt
+Vsg below vdd, as the mirror holds dio, so the systematic offset does
+not follow vdd. W/L is 12 times the mirror's for about 90 uA.} 1540 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -200 0 0 {name=M6 W=240 L=0.5 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1920 -230 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 1920 -170 0 1 {name=l66 lab=pg}
+C {lab_pin.sym} 1880 -200 0 0 {name=l67 lab=n1}
+C {lab_pin.sym} 1920 -200 0 1 {name=l68 lab=vdd}
+T {six bias copies} 1950 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=M7 W=24 L=2 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 70 0 1 {name=l69 lab=pg}
+C {lab_pin.sym} 1880 100 0 0 {name=l70 lab=nbl}
+C {lab_pin.sym} 1920 130 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1920 100 0 1 {name=l72 lab=vss}
 
 T {Miller compensation} 2140 -330 0 0 0.3 0.3 {}
 T {1.5 kohm nulling resistor moves the zero above the crossover.
@@ -286,8 +261,8 @@ C {lab_pin.sym} 4480 470 0 1 {name=l161 lab=outz}
 C {lab_pin.sym} 4480 530 0 1 {name=l162 lab=vss}
 
 T {power-down clamps} -60 680 0 0 0.3 0.3 {}
-T {Release n1 from ground, not from vdd. A high n1 would turn M6
-fully on before the bias is up and drive out to the supply.} -60 710 0 0 0.2 0.2 {}
+T {Release n1 from ground, not from vdd. A low n1 holds M6 on and the
+pass device off until the first stage has its bias and drives n1 up.} -60 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MCPG W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 20 830 0 1 {name=l164 lab=pg}
@@ -303,21 +278,11 @@ C {lab_pin.sym} 620 770 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 620 830 0 1 {name=l172 lab=ad}
 C {lab_pin.sym} 580 800 0 0 {name=l173 lab=en}
 C {lab_pin.sym} 620 800 0 1 {name=l174 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MCPB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 770 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 920 830 0 1 {name=l176 lab=pb}
-C {lab_pin.sym} 880 800 0 0 {name=l177 lab=en}
-C {lab_pin.sym} 920 800 0 1 {name=l178 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MCN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l179 lab=n1}
 C {lab_pin.sym} 1180 800 0 0 {name=l180 lab=enb}
 C {lab_pin.sym} 1220 830 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 1220 800 0 1 {name=l182 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MCN1S W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 1 {name=l183 lab=n1s}
-C {lab_pin.sym} 1480 800 0 0 {name=l184 lab=enb}
-C {lab_pin.sym} 1520 830 0 1 {name=l185 lab=vss}
-C {lab_pin.sym} 1520 800 0 1 {name=l186 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MCOUT W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=l187 lab=out}
 C {lab_pin.sym} 1780 800 0 0 {name=l188 lab=enb}

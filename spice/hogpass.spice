@@ -6,15 +6,59 @@
 + vf_drive vf vq_drive vq
 
 * bias and threshold replica
-xbias vdd vss en nbias pbias bias
+xbias vdd vss en nbias pbias pcas bias
 xreference vt vss reference
 
 * cutoff supply
-xfstring vdd vss en nbias vt ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13
-+ ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31 vf_string
-xftree vdd vss fc0 fc1 fc2 fc3 fc4 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13
-+ ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31 vf_ref tap_tree
-xfregulator vdd vss en nbias vf_ref vf vf_drive regulator
+* The cutoff string hangs from vf, so its top tap is vf itself. The regulator holds the
+* selected tap at vf_ref, which sits on the threshold replica.
+xfstring vdd vss nbias pbias pcas vt vf_ref vf ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12
++ ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31
++ vf_string
+xftree vdd vss fc0 fc1 fc2 fc3 fc4 vf ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14
++ ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31 vf_sense
++ tap_tree
+xfregulator vdd vss en nbias vf_ref vf_sense vf_drive regulator
+
+* estimated wiring of the bias and cutoff nets, until the macro is drawn
+cwnbias nbias vss 10f
+cwpbias pbias vss 5f
+cwpcas pcas vss 5f
+cwvt vt vss 5f
+cwvfref vf_ref vss 5f
+cwvfsense vf_sense vss 5f
+cwvf vf vss 50f
+cwft1 ft1 vss 2f
+cwft2 ft2 vss 2f
+cwft3 ft3 vss 2f
+cwft4 ft4 vss 2f
+cwft5 ft5 vss 2f
+cwft6 ft6 vss 2f
+cwft7 ft7 vss 2f
+cwft8 ft8 vss 2f
+cwft9 ft9 vss 2f
+cwft10 ft10 vss 2f
+cwft11 ft11 vss 2f
+cwft12 ft12 vss 2f
+cwft13 ft13 vss 2f
+cwft14 ft14 vss 2f
+cwft15 ft15 vss 2f
+cwft16 ft16 vss 2f
+cwft17 ft17 vss 2f
+cwft18 ft18 vss 2f
+cwft19 ft19 vss 2f
+cwft20 ft20 vss 2f
+cwft21 ft21 vss 2f
+cwft22 ft22 vss 2f
+cwft23 ft23 vss 2f
+cwft24 ft24 vss 2f
+cwft25 ft25 vss 2f
+cwft26 ft26 vss 2f
+cwft27 ft27 vss 2f
+cwft28 ft28 vss 2f
+cwft29 ft29 vss 2f
+cwft30 ft30 vss 2f
+cwft31 ft31 vss 2f
 
 * Q supply
 xqstring vf vt vss qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13

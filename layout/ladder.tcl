@@ -8,11 +8,13 @@ set b_n  {w 1   l 0.15 nf 1}
 set c_p  {w 8   l 0.35 nf 4}
 set c_n  {w 1.5 l 0.15 nf 1}
 
-# MIM unit side (um) and units a side, per node
-set mim_side  {1 8.4 2 10.3 3 9.1}
+# MIM unit side (um) and units a side, per node. The sides are cut for the drawn wiring, so
+# the extracted node totals equal those the schematic had with its wire estimates.
+set mim_side  {1 6.06 2 9.43 3 7.71}
 set mim_count {1 2 2 4 3 2}
 
-# Tiles from the top: node, kind, nets (gm: inp inn outp outn; load: p n)
+# Tiles from the top: node, kind, nets (gm: inp inn outp outn; load: p n). Each gm tile is
+# one transconductor and each load tile the two node_load units that share a node.
 set tiles {
     1 gm   {inn inp n1p n1n}
     1 gm   {inn inp n1p n1n}
@@ -76,6 +78,13 @@ proc via {layer x y {s 0.26}} {
     }
 }
 
+# Leftmost connection of each rail, where the rail starts
+proc reach_rail {y x} {
+    global rail_left
+    set key [g $y]
+    if {![info exists rail_left($key)] || $x < $rail_left($key)} { set rail_left($key) $x }
+}
+
 # Make one unit device and read its gate and pad positions
 proc unit {type size fingers} {
     global units_made
@@ -111,7 +120,7 @@ proc unit {type size fingers} {
 }
 
 # Place a row of units with their diffusion edge at edge, straps out to the rails.
-# Each item is {unit gate drain source}; a dummy has gate "tap".
+# Each item is {unit gate drain source}; a dummy has gate "tap" and all else on its supply.
 proc row {type x0 edge items strip_rails gate_rails tap_y} {
     global gap
     set x $x0
@@ -119,7 +128,6 @@ proc row {type x0 edge items strip_rails gate_rails tap_y} {
     set index 0
     foreach item $items {
         lassign $item u gate drain source
-        set gx0 [lindex [dict get $u gate] 0]
         set gy0 [lindex [dict get $u gate] 1]
         set gy1 [lindex [dict get $u gate] 3]
         set w [dict get $u w]
@@ -152,6 +160,7 @@ proc row {type x0 edge items strip_rails gate_rails tap_y} {
             set end [expr {$ry + $dir * 0.16}]
             rect metal1 [expr {$sx - 0.115}] [expr {min($edge, $end)}] [expr {$sx + 0.115}] [expr {max($edge, $end)}]
             via m2contact $sx $ry
+            reach_rail $ry $sx
         }
 
         # gate pads joined, then out to the gate rail or the tap
@@ -164,6 +173,7 @@ proc row {type x0 edge items strip_rails gate_rails tap_y} {
             set ry [dict get $gate_rails $gate]
             set end [expr {$ry - $dir * 0.16}]
             via m2contact $cx $ry
+            reach_rail $ry $cx
         }
         rect metal1 [expr {$cx - 0.13}] [expr {min($pad_lo, $end)}] [expr {$cx + 0.13}] [expr {max($pad_hi, $end)}]
         set x [expr {$x + [dict get $u width] + $gap}]
@@ -216,7 +226,7 @@ proc pad_reach {items} {
 # One tile, from the bottom: ptap, nfet gate rails, nfet row, middle rails, pfet parts,
 # pfet gate rails, ntaps. A supply rail runs between each p and n pair of rails.
 proc tile {y0 nrow parts gates drains} {
-    global gap rail_pitch bus_x0 wires
+    global gap rail_pitch bus_x0 wires rail_left
     lassign $gates ip in
     lassign $drains op on
     set supplies {}
@@ -250,6 +260,8 @@ proc tile {y0 nrow parts gates drains} {
     rect metal1 [expr {$strap - 0.13}] [expr {$y0 + 0.2}] [expr {$strap + 0.13}] [expr {$ry + 0.16}]
     via m2contact $strap $ry
     via m2contact $strap [dict get $n_gates vss]
+    reach_rail $ry $strap
+    reach_rail [dict get $n_gates vss] $strap
 
     # pfet parts, each in its own nwell with its ntap strapped to its supply rail
     set x $px
@@ -262,13 +274,17 @@ proc tile {y0 nrow parts gates drains} {
         set ry [dict get $p_rails $supply]
         rect metal1 [expr {$strap - 0.13}] [expr {$ry - 0.16}] [expr {$strap + 0.13}] [expr {$ntap_y + 0.3}]
         via m2contact $strap $ry
-        if {[dict exists $p_gates $supply]} { via m2contact $strap [dict get $p_gates $supply] }
+        reach_rail $ry $strap
+        if {[dict exists $p_gates $supply]} {
+            via m2contact $strap [dict get $p_gates $supply]
+            reach_rail [dict get $p_gates $supply] $strap
+        }
         set x [expr {$px1 + 3.2}]
     }
 
     # every rail runs to its bus line
     foreach rail_set [list $n_gates $n_rails $p_rails $p_gates] {
-        dict for {net y} $rail_set { lappend wires [list $net [expr {$x0 - 0.2}] $y] }
+        dict for {net y} $rail_set { lappend wires [list $net [expr {$rail_left([g $y]) - 0.3}] $y] }
     }
     return [expr {$ntap_y + 1.3}]
 }
@@ -290,7 +306,7 @@ snap internal
 units microns
 select clear
 
-# Tiles, stacked downwards; each node's band is at least as tall as its MIM array
+# Tiles, stacked upwards from node 3; each node's band is at least as tall as its MIM array
 set wires {}
 set y 0.0
 set bands {}
@@ -389,20 +405,19 @@ foreach node {1 2 3} {
         }
         incr r
     }
+
+    # bottom plates join the vss line
+    set vss_line [expr {$bus_x0 + [lsearch $bus vss] * $bus_pitch}]
+    rect metal3 [expr {$vss_line - $line_w / 2}] $band_y0 [expr {$mim_right + 0.5}] [expr {$oy + $by1 + 0.5}]
+    dict lappend span vss $band_y0 [expr {$oy + $by1}]
 }
 
-# Bottom plates join the vss line
-set vss_line [expr {$bus_x0 + [lsearch $bus vss] * $bus_pitch}]
-rect metal3 [expr {$vss_line - $line_w / 2}] 0 [expr {$mim_right + 0.5}] $y
-
 # Bus lines, labelled at their top ends
-set top 0
 dict for {net ys} $span {
     set line [expr {$bus_x0 + [lsearch $bus $net] * $bus_pitch}]
-    set lo [expr {min(0, [tcl::mathfunc::min {*}$ys] - 0.5)}]
+    set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
     set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
-    if {$net eq "vss"} { set lo 0; set hi $y }
-    rect metal3 [expr {$line - $line_w / 2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] [expr {$line + $line_w / 2}] $hi
+    rect metal3 [expr {$line - $line_w / 2}] $lo [expr {$line + $line_w / 2}] $hi
     box values [g [expr {$line - $line_w / 2}]] [g [expr {$hi - 0.6}]] [g [expr {$line + $line_w / 2}]] [g $hi]
     label $net c metal3
 }

@@ -24,7 +24,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=1400)
     parser.add_argument("--window", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"),
                         help="region in um; the whole cell by default")
     args = parser.parse_args()
@@ -33,8 +33,8 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
+    view.set_config("cell-box-visible", "false")
     index = view.load_layout(args.gds, True)
-    view.max_hier()
     for spec, colour, pattern, name in LAYERS:
         layer, datatype = (int(part) for part in spec.split("/"))
         props = lay.LayerPropertiesNode()
@@ -45,7 +45,16 @@ def main():
         props.transparent = False
         view.insert_layer(view.end_layers(), props)
 
-    top = view.cellview(index).layout().top_cell()
+    # turn a tall cell on its side, so the picture is wider than high
+    cellview = view.cellview(index)
+    layout = cellview.layout()
+    top = layout.top_cell()
+    if args.window is None and top.dbbox().height() > top.dbbox().width():
+        turned = layout.create_cell(f"{top.name}_turned")
+        turned.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Trans.R270)))
+        cellview.cell = turned
+        top = turned
+    view.max_hier()
     box = top.dbbox() if args.window is None else db.DBox(*args.window)
     height = max(1, int(args.width * box.height() / box.width()))
     view.zoom_box(box)

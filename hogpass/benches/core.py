@@ -8,14 +8,15 @@ import numpy as np
 from hogpass import bench, measure
 from hogpass.spice import Session, SimulationError, signoff_files
 
-# vf and vq of the macro at fc and q codes (0, 0), (0, 31), (31, 0) and (31, 31), from the
-# operating point of the macro's schematic at those codes: a copy of the loops deck with an
-# op print, run as `signoff sim ... --corner tt,ss_cold,ff_hot --samples 0`. The strings
-# set these ends, so the table must follow any change to them.
+# vf and vq of the macro at fc and q codes (0, 0), (0, 31), (31, 0) and (31, 31). They are
+# the operating point of the macro's schematic at those codes, printed by a copy of the loops
+# deck (benches/loops.sp with its control block replaced by op and print v(vf) v(vq)) run as
+# `signoff sim CONFIG window --corner C --samples 0` at each corner. The strings set these
+# ends, so the table must be read again after any change to the strings or regulators.
 WINDOW = {
-    "tt": ((1.1142, 0.9531), (1.1142, 1.1093), (1.5358, 1.0579), (1.5358, 1.5206)),
-    "ss_cold": ((1.2514, 1.1152), (1.2514, 1.2404), (1.5983, 1.2018), (1.5983, 1.5774)),
-    "ff_hot": ((0.9354, 0.7358), (0.9354, 0.9372), (1.4606, 0.8650), (1.4606, 1.4499)),
+    "tt": ((1.0721, 0.9371), (1.0721, 1.0671), (1.4545, 1.0329), (1.4545, 1.4400)),
+    "ss_cold": ((1.2281, 1.1123), (1.2281, 1.2234), (1.5626, 1.1969), (1.5626, 1.5493)),
+    "ff_hot": ((0.8854, 0.7123), (0.8854, 0.8796), (1.3660, 0.8309), (1.3660, 1.3478)),
 }
 CODES = ((0, 0), (0, 31), (31, 0), (31, 31))
 CAP_HZ = 100e6

@@ -21,3 +21,7 @@ The first loops testbench broke each regulator loop at its sense input with a vo
 ## Common-mode gain at ss_cold, then DC gain at ff_hot
 
 The first whole run on transistors missed the cm_gain row at ss_cold (0.85 against 0.8), on node 2 at the lowest Q code, where the c pair is nearly off and only the b pair holds the common mode. Raising b and c by about a third brought the worst to 0.66, but the larger loads cost DC gain at ff_hot, where the inverters' gm/gds is lowest (-1.12 dB against -1 dB). The buffer's cross-coupled pair was then raised from 0.7 to 1 um, a quarter of its load, which moved the DC gain to between -0.60 and +0.52 dB over the corners.
+
+## Node totals of the first drawn ladder
+
+The first drawn ladder, with the MIM units of the schematic (8.4, 10.3 and 9.1 um), read 634, 1155 and 567 fF a side on nodes 1, 2 and 3 in the core testbench, against 478, 1002 and 461 fF for the schematic with its 10 fF wire estimates. Each node's metal 2 rails run across the width of its tiles to the bus, and nodes 1 and 2 carry about 140 fF of wiring a side, fourteen times the estimate, so the cutoff would have dropped by about a quarter. Shielding each p rail from its n rail with a supply rail, starting every rail at its leftmost contact and narrowing the rails took 20 fF off node 1, and the MIM units were then cut to 6.06, 9.43 and 7.71 um, which brought the extracted totals within 0.2 % of the schematic's at tt.

@@ -24,4 +24,4 @@ The first whole run on transistors missed the cm_gain row at ss_cold (0.85 again
 
 ## Node totals of the first drawn ladder
 
-The first drawn ladder, with the MIM units of the schematic (8.4, 10.3 and 9.1 um), read 634, 1155 and 567 fF a side on nodes 1, 2 and 3 in the core testbench, against 478, 1002 and 461 fF for the schematic with its 10 fF wire estimates. Each node's metal 2 rails run across the width of its tiles to the bus, and nodes 1 and 2 carry about 140 fF of wiring a side, fourteen times the estimate, so the cutoff would have dropped by about a quarter. Shielding each p rail from its n rail with a supply rail, starting every rail at its leftmost contact and narrowing the rails took 20 fF off node 1, and the MIM units were then cut to 6.06, 9.43 and 7.71 um, which brought the extracted totals within 0.2 % of the schematic's at tt.
+The first drawn ladder, with the MIM units of the schematic (8.4, 10.3 and 9.1 um), read 669, 1180 and 588 fF a side on nodes 1, 2 and 3 in the core testbench at tt, against 478, 1002 and 461 fF for the schematic with its 10 fF wire estimates. Each node's metal 2 rails run across the width of its tiles to the bus, and the p and n rails of a node ran side by side, so the wiring and the p to n coupling added about 200 fF to nodes 1 and 2 and the cutoff would have dropped by about a quarter. A supply rail between every p and n rail, narrower rails, and rails that start at their leftmost contact took about 50 fF off node 1, leaving about 140 fF of wiring a side on nodes 1 and 2, and the MIM units were then cut to 6.06, 9.43 and 7.71 um, which brought the extracted totals within 0.2 % of the schematic's at tt.

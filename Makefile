@@ -26,17 +26,17 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # Trim the macro at tt and print its figures
-macro: venv netlists
+macro: venv netlists layout
 	signoff sim signoff/hogpass.toml tune function --corner tt --samples 0 --out build/signoff/macro
 
 # Plot the trimmed response at the three corners against the prototype
-plots: venv netlists
+plots: venv netlists layout
 	signoff sim signoff/hogpass.toml tune --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/plots
 	$(PYTHON) -m hogpass.plot build/signoff/plots/spec/tune doc/response.png
 
 # Run each block's shortest testbench once at the crossings of the specification's ranges
 CROSSINGS := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high
-crossings: venv netlists
+crossings: venv netlists layout
 	signoff sim corners/crossings.toml unit loops startup powerdown wake tune cmgain supply \
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
@@ -59,9 +59,11 @@ doc/ladder_layout.png: layout/ladder.tcl layout/plot.py
 unit-test: venv
 	$(PYTHON) -m pytest -q tests
 
-# Run every check, print what is still pending, and fail on SIGNOFF FAIL
-signoff: venv netlists
-	signoff run signoff/hogpass.toml; status=$$?; \
+# Run every check of both configurations, print what is still pending, and fail on SIGNOFF FAIL
+signoff: venv netlists layout
+	status=0; \
+	signoff run signoff/hogpass_core.toml || status=1; \
+	signoff run signoff/hogpass.toml || status=1; \
 	echo "Pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
 

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {Threshold replica} 0 -400 0 0 0.4 0.4 {}
-T {Diode pfet over diode nfet at the unit inverter's lengths. At about 20 uA of string
-current the devices sit near the onset of inversion, so vt is close to the vf at which
-the ladder's inverters start to conduct: 0.95 V at tt, 1.15 V at ss_cold, 0.67 V at ff_hot.} 0 -360 0 0 0.25 0.25 {}
+T {Diode pfet over diode nfet at the unit inverter's lengths. It carries a cascoded copy of
+the bias current from the cutoff string cell and the Q string's current, about 15 uA at tt.
+There the devices sit near the onset of inversion, so vt is close to the vf at which the
+ladder's inverters start to conduct: 0.91 V at tt, 1.09 V at ss_cold, 0.67 V at ff_hot.} 0 -360 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=vt}
 C {iopin.sym} 0 -170 0 0 {name=p2 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=MP W=40 L=0.35 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}

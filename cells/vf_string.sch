@@ -60,8 +60,8 @@ C {lab_pin.sym} 120 70 0 1 {name=l5 lab=fd}
 C {lab_pin.sym} 80 100 0 0 {name=l6 lab=pcas}
 C {lab_pin.sym} 120 130 0 1 {name=l7 lab=ref}
 C {lab_pin.sym} 120 100 0 1 {name=l8 lab=vdd}
-T {keeps 0.13 V across MF and
-0.18 V across MFC at ss_cold, 1.71 V} 140 90 0 0 0.2 0.2 {}
+T {MF 0.13 V and MFC 0.18 V inside
+saturation at ss_cold, 1.71 V} 140 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 100 0 0 {name=RL W=1.41 L=60.36 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 70 0 1 {name=l9 lab=ref}
 C {lab_pin.sym} 320 130 0 1 {name=l10 lab=vt}
@@ -75,8 +75,8 @@ C {lab_pin.sym} 520 -30 0 1 {name=l12 lab=t31}
 C {lab_pin.sym} 480 0 0 0 {name=l13 lab=nbias}
 C {lab_pin.sym} 520 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l15 lab=vss}
-T {drain near vt - 0.45 V at code 0,
-whatever vdd} 540 -10 0 0 0.2 0.2 {}
+T {drain set by the loop, not by vdd,
+lowest 0.45 V (code 0, ff_hot)} 540 -10 0 0 0.2 0.2 {}
 
 T {steps, W = 2.85 um, from 0.53 k growing 3.7 % a step} 700 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=RS0 W=2.85 L=3.35 model=res_high_po spiceprefix=X mult=1}

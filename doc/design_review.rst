@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A later review of the plan and specification added the last row. Each row gives the failing case, its severity, the fix, and the testbench or run that shows it.
+The plan was reviewed before design work by reading and hand calculation, with no simulation (rows 1 to 12). A later review of the plan and specification added row 13. The first circuit's netlists, testbenches and measurement code were then read, and the project's own testbenches run at the crossings of the specification's ranges, under mismatch and with the supply moved after a trim, which gave rows 14 to 24. Each row gives the failing case, its severity, the fix, and the testbench or run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,58 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - medium
      - The pin table states that the driver's common-mode servo must settle with a time constant of at most 0.3 us, starting from 0 V in power-down. The wake testbench drives the input common mode through that lag from 0 V.
      - wake row
+   * - 14
+     - The cutoff at a trimmed code followed vdd. Trimmed at ss_cold's 1.71 V to 248.1 MHz, the same codes gave 278.7 MHz at 1.89 V, because the string feed at the top tap had 88 mV across it, the bias mirrors had no cascodes and the error amplifier's offset followed vdd.
+     - high
+     - The cutoff string hangs from vf with a sink at its foot, so no device that sets its current has vdd across it. The bias mirrors and the replica feed are cascoded, and the regulator's second stage is a PMOS whose input follows vdd as the mirror does. The supply testbench trims at the corner's supply and holds the codes at 1.71, 1.80 and 1.89 V.
+     - supply_cutoff row (a row of the project's own) at every corner and crossing; drift_pct
+   * - 15
+     - The trim's last search of two codes either side missed the nearest fc code when the q code moved the cutoff (up to 9 %), and three of ten mismatch samples landed outside the cutoff row.
+     - high
+     - The trim alternates a whole fc search and a q search until neither code moves, and fails when it does not settle or when either code sits at a window end.
+     - unit tests of the trim on stand-in macros (a q-dependent shift, one code out of order, two minima of deviation); cutoff_mismatch row
+   * - 16
+     - The Q window ran out: at ff, 85 C, 1.89 V with R and C high the least deviation sat at q code 31 in nine of ten mismatch samples.
+     - high
+     - The c pair's PMOS is a third stronger (8 um) and the Q string spans 0.22 to 0.98 of the ladder's overdrive, so the chosen q code lies well inside the window at every corner and crossing.
+     - q_margin and q_margin_mismatch rows (at least three codes); crossings in doc/corners.md
+   * - 17
+     - At ss_cold and 1.71 V, 250 MHz needed vf = 1.55 V with vt at 1.12 V, which left no room for spare codes, mismatch or the drawn core's wiring.
+     - high
+     - The MIM per node was cut (node totals about 470, 1000 and 460 fF a side, wiring included), so 250 MHz needs about 0.31 V of overdrive at every corner. The supply testbench checks that the highest code in use plus three still regulates at 1.71 V.
+     - fc_margin and fc_margin_mismatch rows; regulation_mv of the supply testbench
+   * - 18
+     - With 0.65 per integrator the common-mode loop gain k2 (k1 + k3) would be 0.85, and at the specification's 0.8 per integrator the ladder would latch.
+     - medium
+     - The loop gain is budgeted at most 0.6.
+     - cm_loop_gain row (a row of the project's own) at every corner
+   * - 19
+     - Wake-up took its final values from the record's last 100 ns, so a slow tail was never seen, and it ran only at the highest codes.
+     - medium
+     - Final values come from the enabled operating point at the same codes, the record's last fifth must stay within a quarter of each tolerance, and the testbench runs at the lowest, highest and trimmed codes.
+     - wake row; tests of the wake post-processing with a slow tail
+   * - 20
+     - Peaking was read on the dec-40 grid up to the last point below 0.8 fc, so a response with 1.57 dB of peaking read 1.43 dB.
+     - medium
+     - Peaking is interpolated at exactly 0.8 fc on a linear sweep from 0.5 to 1.0 times the cutoff, relative to the DC gain.
+     - peaking rows; tests that pin the DC-gain reference and the 0.8 fc window
+   * - 21
+     - The function figure was a ratio of two tones, so a macro that woke into a low cutoff scored better.
+     - medium
+     - The function testbench fails unless the 50 MHz tone is within 1 dB of its level in the trimmed AC response.
+     - function and function_typical rows
+   * - 22
+     - The phase margin was read at the first crossover only, the loop-gain combination had no test, and the loops ran with both codes tied.
+     - medium
+     - The margin is the worst over every downward crossing, the check fails when the loop gain exceeds 1 at the sweep's top, the sweep has 50 points a decade, and the loops run at all four pairings of fc and q codes 0 and 31.
+     - vf_loop and vq_loop rows; a test of the combination on a loop with a known answer
+   * - 23
+     - 11 of 12 mutations of the measurement code survived its tests, and the trim and the post-scripts had none.
+     - medium
+     - Tests were added until each mutation tried was caught (27 of 27, among them peaking relative to 0 dB, settling at the first entry into the band, and a worst pick that drops its first or last value).
+     - the unit tests (make unit-test)
+   * - 24
+     - res_high_po was drawn at W = 1 um in both strings, a width the kit neither models as fixed nor draws, and only the ladder nodes carried estimated wire loads.
+     - low
+     - The strings use kit widths (0.69 um in the Q string, 1.41 and 2.85 um in the cutoff string), and nbias, vt, every string tap, vf and vq carry estimated wire loads until they are drawn. The drawn ladder's wiring comes from its extraction.
+     - netlists

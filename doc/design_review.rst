@@ -50,7 +50,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - 8
      - The ladder's common-mode loop is positive, so a closed-ladder measurement reads integrator CM gains above 1 on a sound design.
      - high
-     - Each integrator is measured open loop, with the rest of its node at its operating point, from the ladder's own integrator subcircuits. The loop gain k2 (k1 + k3) is printed beside it.
+     - Each integrator is measured open loop in a copy of the ladder whose other nodes are forced at their operating point through its ports. The loop gain k2 (k1 + k3) is printed beside it.
      - cm_gain row; cm_loop_gain figure
    * - 9
      - With weak c PMOS the c NMOS pull the nodes 15 to 46 mV off vcm, and an input common mode 50 mV off adds more, so devices lose overdrive on each swing.

@@ -179,13 +179,24 @@ def trim(macro, target=TARGET_HZ):
     """The fc and q codes, each searched again at the other's choice until neither moves."""
     fc_code = nearest_fc(macro, (TOP_CODE + 1) // 2, target)
     q_code = best_q(macro, fc_code)
+    visited = [(fc_code, q_code)]
     for _ in range(TRIM_ROUNDS):
         fc_next = nearest_fc(macro, q_code, target)
         q_next = best_q(macro, fc_next)
         if (fc_next, q_next) == (fc_code, q_code):
             break
+
+        # Where the deviation has a shallow minimum the two searches can hand the codes back
+        # and forth. Keep the pair of the cycle whose cutoff is nearest the target.
+        if (fc_next, q_next) in visited:
+            cycle = visited[visited.index((fc_next, q_next)):]
+            fc_code, q_code = min(cycle, key=lambda pair: (abs(macro.response(*pair).cutoff - target),
+                                                           macro.response(*pair).deviation))
+            progress(f"the codes cycle through {cycle}, so fc code {fc_code} and q code {q_code} are kept")
+            break
         progress(f"fc code {fc_code} and q code {q_code} moved to {fc_next} and {q_next}")
         fc_code, q_code = fc_next, q_next
+        visited.append((fc_code, q_code))
     else:
         raise TrimError(f"the trim still moved after {TRIM_ROUNDS} rounds, last to fc code {fc_code}, q code {q_code}")
 

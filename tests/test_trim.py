@@ -104,10 +104,22 @@ def test_nearest_cutoff_at_an_fc_window_end_raises(offset, end):
         bench.trim(macro)
 
 
-def test_codes_that_never_settle_raise():
+def test_codes_that_cycle_keep_the_nearest_cutoff():
     # q 10 is best at even fc codes and q 20 at odd ones, while q 10 wants fc 15 and q 20 wants fc 16
     cutoff = lambda fc_code, q_code: TARGET * 1.03 ** (fc_code - 15 - (q_code - 10) / 10)
     deviation = lambda fc_code, q_code: 0.01 * abs(q_code - (10 if fc_code % 2 == 0 else 20))
+    macro = StandIn(cutoff, deviation)
+    point = bench.trim(macro)
+    print(f"trimmed to fc code {point.fc_code}, q code {point.q_code}, cutoff {point.cutoff / 1e6:.2f} MHz")
+    cycle = [(15, 20), (16, 10)]
+    assert (point.fc_code, point.q_code) in cycle
+    assert abs(point.cutoff - TARGET) == min(abs(cutoff(*pair) - TARGET) for pair in cycle)
+
+
+def test_codes_that_drift_raise():
+    # the best q code follows the fc code, and each q code wants the fc code above it
+    cutoff = lambda fc_code, q_code: TARGET * 1.03 ** (fc_code - q_code - 1)
+    deviation = lambda fc_code, q_code: 0.01 * abs(q_code - fc_code)
     with pytest.raises(bench.TrimError, match="still moved"):
         bench.trim(StandIn(cutoff, deviation))
 

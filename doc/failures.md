@@ -25,3 +25,7 @@ The first whole run on transistors missed the cm_gain row at ss_cold (0.85 again
 ## Node totals of the first drawn ladder
 
 The first drawn ladder, with the MIM units of the schematic (8.4, 10.3 and 9.1 um), read 669, 1180 and 588 fF a side on nodes 1, 2 and 3 in the core testbench at tt, against 478, 1002 and 461 fF for the schematic with its 10 fF wire estimates. Each node's metal 2 rails run across the width of its tiles to the bus, and the p and n rails of a node ran side by side, so the wiring and the p to n coupling added about 200 fF to nodes 1 and 2 and the cutoff would have dropped by about a quarter. A supply rail between every p and n rail, narrower rails, and rails that start at their leftmost contact took about 50 fF off node 1, leaving about 140 fF of wiring a side on nodes 1 and 2, and the MIM units were then cut to 6.06, 9.43 and 7.71 um, which brought the extracted totals within 0.2 % of the schematic's at tt.
+
+## Cutoff following the supply
+
+With the codes held from a trim at 1.71 V, the cutoff at ss_cold rose from 250.3 MHz to 287.5 MHz at 1.89 V, and at tt it moved from 233.5 to 254.9 MHz over 1.71 to 1.89 V (supply testbench on the ladder of that time). An operating-point sweep at ss_cold split the 44 mV rise of vf into three parts. The string feed at the top tap had only 0.11 V across it at 1.71 V and gave 9 % more current at 1.89 V, the uncascoded bias cell itself gave 2.7 % more, and the regulator's offset moved by 4.8 mV because its second stage held n1 at a fixed level while the mirror followed vdd. The cutoff string now hangs from vf with a sink at its foot, so no device sets its current with vdd across it, the bias mirrors and the replica feed are cascoded, and the regulator has a PMOS second stage whose input follows vdd as the mirror does. The cutoff now moves by at most 0.9 % from the trim supply.

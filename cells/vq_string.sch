@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Q string} 0 -600 0 0 0.4 0.4 {}
-T {Hangs between vf and vt, so tap k sits at vt + (0.22 + 0.0244 k)(vf - vt) and the c inverters
-keep a fixed share of the ladder's overdrive at every cutoff code. 184 k in all keeps its
+T {Hangs between vf and vt, so tap k sits at vt + (0.06 + 0.0294 k)(vf - vt) and the c inverters
+keep a fixed share of the ladder's overdrive at every cutoff code. 153 k in all keeps its
 current near 2 uA, under a quarter of the cutoff string's. W = 0.69 um is a width that the
 kit draws and models.} 0 -560 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -480 0 0 {name=p1 lab=vf}
@@ -44,8 +44,8 @@ C {opin.sym} 400 -240 0 0 {name=p34 lab=t28}
 C {opin.sym} 400 -220 0 0 {name=p35 lab=t29}
 C {opin.sym} 400 -200 0 0 {name=p36 lab=t30}
 C {opin.sym} 400 -180 0 0 {name=p37 lab=t31}
-T {bottom, 2 x 20 k} 700 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=RB[1:0] W=0.69 L=41.8 model=res_high_po spiceprefix=X mult=1}
+T {bottom, 2 x 4.6 k} 700 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=RB[1:0] W=0.69 L=8.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l17 lab=t0,b1}
 C {lab_pin.sym} 700 30 0 1 {name=l18 lab=b1,vt}
 C {lab_pin.sym} 680 0 0 0 {name=l19 lab=vss}

@@ -2,11 +2,11 @@
 
 # Device sizes per inverter (um), as in the schematics
 set gm_p {w 12  l 0.35 nf 6}
-set gm_n {w 3   l 0.15 nf 3}
+set gm_n {w 9   l 0.45 nf 3}
 set b_p  {w 4   l 0.35 nf 2}
-set b_n  {w 1   l 0.15 nf 1}
+set b_n  {w 3   l 0.45 nf 1}
 set c_p  {w 8   l 0.35 nf 4}
-set c_n  {w 1.5 l 0.15 nf 1}
+set c_n  {w 4.5 l 0.45 nf 1}
 
 # MIM unit side (um) and units a side, per node. The sides are cut for the drawn wiring, so
 # the extracted node totals equal those the schematic had with its wire estimates.

@@ -72,10 +72,10 @@ cwvq vq vss 50f
 
 * filter and buffer
 xladder inp inn n1p n1n n2p n2n n3p n3n vf vq vss ladder
-xbuffer n3p n3n outp outn vf vss buffer
+xbuffer n3p n3n outp outn vf vq vss buffer
 
 * buffer input replica on node 1, so node 1 sees the load that node 3 sees
-xdummy n1p n1n dummyp dummyn vf vss buffer
+xdummy n1p n1n dummyp dummyn vf vq vss buffer
 
 * common-mode reference
 xcm vcm vf vq vss cm_reference

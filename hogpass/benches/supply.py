@@ -7,7 +7,7 @@ LOW_SUPPLY = 1.71
 
 # The highest fc code that the trim picks at tt, ss_cold and ff_hot (ss_cold), and the codes
 # kept above it for mismatch and extraction.
-HIGHEST_FC_CODE = 22
+HIGHEST_FC_CODE = 21
 SPARE_CODES = 3
 
 NODES = {"vt": "xcore.vt", "vf_ref": "xcore.vf_ref", "vf_sense": "xcore.vf_sense", "vf": "vf"}

@@ -14,9 +14,9 @@ from hogpass.spice import Session, SimulationError, signoff_files
 # `signoff sim CONFIG window --corner C --samples 0` at each corner. The strings set these
 # ends, so the table must be read again after any change to the strings or regulators.
 WINDOW = {
-    "tt": ((1.0721, 0.9371), (1.0721, 1.0671), (1.4545, 1.0329), (1.4545, 1.4400)),
-    "ss_cold": ((1.2281, 1.1123), (1.2281, 1.2234), (1.5626, 1.1969), (1.5626, 1.5493)),
-    "ff_hot": ((0.8854, 0.7123), (0.8854, 0.8796), (1.3660, 0.8309), (1.3660, 1.3478)),
+    "tt": ((1.0247, 0.8326), (1.0247, 1.0180), (1.4387, 0.8753), (1.4387, 1.4197)),
+    "ss_cold": ((1.1533, 0.9885), (1.1533, 1.1472), (1.5149, 1.0270), (1.5149, 1.4980)),
+    "ff_hot": ((0.8843, 0.6378), (0.8843, 0.8761), (1.4054, 0.6889), (1.4054, 1.3814)),
 }
 CODES = ((0, 0), (0, 31), (31, 0), (31, 31))
 CAP_HZ = 100e6

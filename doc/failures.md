@@ -29,3 +29,15 @@ The first drawn ladder, with the MIM units of the schematic (8.4, 10.3 and 9.1 u
 ## Cutoff following the supply
 
 With the codes held from a trim at 1.71 V, the cutoff at ss_cold rose from 250.3 MHz to 287.5 MHz at 1.89 V, and at tt it moved from 233.5 to 254.9 MHz over 1.71 to 1.89 V (supply testbench on the ladder of that time). An operating-point sweep at ss_cold split the 44 mV rise of vf into three parts. The string feed at the top tap had only 0.11 V across it at 1.71 V and gave 9 % more current at 1.89 V, the uncascoded bias cell itself gave 2.7 % more, and the regulator's offset moved by 4.8 mV because its second stage held n1 at a fixed level while the mirror followed vdd. The cutoff string now hangs from vf with a sink at its foot, so no device sets its current with vdd across it, the bias mirrors and the replica feed are cascoded, and the regulator has a PMOS second stage whose input follows vdd as the mirror does. The cutoff now moves by at most 0.9 % from the trim supply.
+
+## DC gain spread under mismatch
+
+With the MIM cut for headroom, the overdrive at the 250 MHz point fell to about 0.31 V, and ten mismatch samples of the tune testbench at tt read a DC gain from -1.12 to +1.14 dB. A Vth shift of one sigma on each device in turn, at fixed codes, put 95 % of the variance on NMOS devices at 0.15 um: the units (37 %), the b and c pairs of the node loads (30 %) and the buffer (28 %). Doubling the buffer's widths or lengthening only its NMOS did not help, because the buffer then no longer tracked the ladder's trip point. Every NMOS of the ladder, the node loads, the buffer, cm_reference and the threshold replica is now at 0.45 um with three times the width, and the buffer's cross-coupled pair runs on vq, so the Q code that raises vq where gds is high also raises the pair. The same ten samples then read -0.42 to +0.62 dB at tt, and HD3 and noise improved at every corner.
+
+## Node balance against DC gain
+
+The longer NMOS added about 170 fF a side to node 1, 115 fF to node 2 and 105 fF to node 3. MIM units cut to restore 1 : 2 : 1 with the buffer loads (3.0, 9.77 and 6.83 um) gave a response as flat as before (0.02 to 0.03 dB from the prototype) but a DC gain of +1.07, +1.23 and +0.27 dB at tt, ss_cold and ff_hot, because the trim then chose Q codes four codes higher and the ladder's gain rises about 0.17 dB a Q code. The MIM units of the earlier drawn ladder (6.06, 9.43 and 7.71 um) keep the trimmed response as flat and centre the DC gain (+0.02, +0.18 and -0.38 dB), so they were kept. The extracted node totals are now 631, 1107 and 556 fF a side at tt.
+
+## Trim cycling between two code pairs
+
+At ff_hot the trim handed the codes back and forth between fc 14, q 10 and fc 15, q 11, because the deviation changes by 0.01 dB over three Q codes there, and it failed after four rounds. The same happened in two of ten mismatch samples at ss_cold. When the alternation returns to a pair it has visited, the trim now keeps the pair of that cycle whose cutoff is nearest 250 MHz.

@@ -3,51 +3,73 @@
 import numpy as np
 
 from hogpass import bench, measure
+from hogpass.spice import signoff_files
 
-# Open-loop copies of the ladder, fed from the macro's own vf, vq and vcm. In each copy
-# the integrator under test has its node free, one transconductor input stepped in
-# common mode, and every other node forced at vcm through its ports.
+# Open-loop copies of the ladder at the macro's own vf, vq and vcm. In each copy the
+# integrator under test has its node free, one transconductor input stepped in common
+# mode, and every other node forced at vcm through its ports. The copies sit in a deck of
+# their own, because beside the macro they made every operating point fifteen times slower.
 STRUCTURES = """
-* held nodes at vcm
-ehold hold 0 vcm 0 1
+* macro levels at the trimmed codes
+vvf vf 0 dc 1.2
+vvq vq 0 dc 1.0
+vhold hold 0 dc 0.7
 
 * node 1 from the input pair, and from node 2
 vstep_in step_in hold dc 0 ac 1
-xopen_in step_in step_in o_in_p o_in_n hold hold hold hold xdut.vf xdut.vq 0 ladder
+xopen_in step_in step_in o_in_p o_in_n hold hold hold hold vf vq 0 ladder
 vstep_fb step_fb hold dc 0 ac 1
-xopen_fb hold hold o_fb_p o_fb_n step_fb step_fb hold hold xdut.vf xdut.vq 0 ladder
+xopen_fb hold hold o_fb_p o_fb_n step_fb step_fb hold hold vf vq 0 ladder
 
 * node 2 from node 1, and from node 3
 vstep_a step_a hold dc 0 ac 1
-xopen_a hold hold step_a step_a o_a_p o_a_n hold hold xdut.vf xdut.vq 0 ladder
+xopen_a hold hold step_a step_a o_a_p o_a_n hold hold vf vq 0 ladder
 vstep_b step_b hold dc 0 ac 1
-xopen_b hold hold hold hold o_b_p o_b_n step_b step_b xdut.vf xdut.vq 0 ladder
+xopen_b hold hold hold hold o_b_p o_b_n step_b step_b vf vq 0 ladder
 
 * node 3 from node 2
 vstep_c step_c hold dc 0 ac 1
-xopen_c hold hold hold hold step_c step_c o_c_p o_c_n xdut.vf xdut.vq 0 ladder
+xopen_c hold hold hold hold step_c step_c o_c_p o_c_n vf vq 0 ladder
 """
 PATHS = {"node1_from_input": "o_in", "node1_from_node2": "o_fb", "node2_from_node1": "o_a",
          "node2_from_node3": "o_b", "node3_from_node2": "o_c"}
 
 
+def loop_gain(gains):
+    """k2 (k1 + k3) of the ladder's positive common-mode loop, from the five path gains."""
+    return (gains["node2_from_node1"] * gains["node1_from_node2"]
+            + gains["node2_from_node3"] * gains["node3_from_node2"])
+
+
 def run():
-    macro = bench.open_macro("cmgain", extra=STRUCTURES)
+    macro = bench.open_macro("cmgain")
     point = bench.trim(macro)
 
-    # every q code at the trimmed cutoff code
-    worst_gain, worst_loop = [], []
+    # take vf, vq and vcm of the macro at every q code of the trimmed cutoff code
+    levels = []
     for q_code in range(bench.TOP_CODE + 1):
         macro.set_codes(point.fc_code, q_code)
+        macro.session.run("op")
+        levels.append(tuple(float(macro.session.vector(name).real[0]) for name in ("xdut.vf", "xdut.vq", "vcm")))
+
+    # load the open-loop copies and hold them at each set of levels
+    header, netlist = signoff_files()
+    path = bench.folder() / "cmgain_open.sp"
+    path.write_text(f"* hogpass open-loop integrators\n.include {header}\n.include {netlist}\n{STRUCTURES}\n.end\n")
+    macro.session.load(path)
+    worst_gain, worst_loop = [], []
+    for q_code, (vf, vq, vcm) in enumerate(levels):
+        for source, value in (("vvf", vf), ("vvq", vq), ("vhold", vcm)):
+            macro.session.run(f"alter {source} dc={value}")
         macro.session.run("ac lin 1 1e3 1e3")
         gains = {}
         for name, node in PATHS.items():
             common = (macro.session.vector(f"{node}_p") + macro.session.vector(f"{node}_n")) / 2
             gains[name] = float(np.abs(common[0]))
-        loop = gains["node2_from_node1"] * gains["node1_from_node2"] + gains["node2_from_node3"] * gains["node3_from_node2"]
         worst_gain.append(measure.worst(gains.values(), "max"))
-        worst_loop.append(loop)
-        bench.progress(f"q code {q_code:2d}: worst integrator CM gain {worst_gain[-1]:.3f}, CM loop gain {loop:.3f}")
+        worst_loop.append(loop_gain(gains))
+        bench.progress(f"q code {q_code:2d} (vf {vf:.3f} V, vq {vq:.3f} V, vcm {vcm:.3f} V): "
+                       f"worst integrator CM gain {worst_gain[-1]:.3f}, CM loop gain {worst_loop[-1]:.3f}")
 
     bench.report({"cm_gain": measure.worst(worst_gain, "max"), "cm_loop_gain": measure.worst(worst_loop, "max"),
                   "fc_code": point.fc_code, "q_code": point.q_code})

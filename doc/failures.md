@@ -32,7 +32,7 @@ With the codes held from a trim at 1.71 V, the cutoff at ss_cold rose from 250.3
 
 ## DC gain spread under mismatch
 
-With the MIM cut for headroom, the overdrive at the 250 MHz point fell to about 0.31 V, and ten mismatch samples of the tune testbench at tt read a DC gain from -1.12 to +1.14 dB. A Vth shift of one sigma on each device in turn, at fixed codes, put 95 % of the variance on NMOS devices at 0.15 um: the units (37 %), the b and c pairs of the node loads (30 %) and the buffer (28 %). Doubling the buffer's widths or lengthening only its NMOS did not help, because the buffer then no longer tracked the ladder's trip point. Every NMOS of the ladder, the node loads, the buffer, cm_reference and the threshold replica is now at 0.45 um with three times the width, and the buffer's cross-coupled pair runs on vq, so the Q code that raises vq where gds is high also raises the pair. The same ten samples then read -0.42 to +0.62 dB at tt, and HD3 and noise improved at every corner.
+With the MIM cut for headroom, the overdrive at the 250 MHz point fell to about 0.31 V, and ten mismatch samples of the tune testbench at tt read a DC gain from -1.12 to +1.14 dB. A Vth shift of one sigma on each device in turn, at fixed codes, put 95 % of the variance on NMOS devices at 0.15 um: the units (37 %), the b and c pairs of the node loads (30 %) and the buffer (28 %). Doubling the buffer's widths or lengthening only its NMOS did not help, because the buffer then no longer tracked the ladder's trip point. Every NMOS of the ladder, the node loads, the buffer, cm_reference and the threshold replica is now at 0.45 um with three times the width, and the buffer's cross-coupled pair runs on vq, so the Q code that raises vq where gds is high also raises the pair. Ten samples then read -0.35 to +0.50 dB at tt, and -0.67 to +0.71 dB over all three corners (`signoff run signoff/hogpass.toml`, see the corners note), and HD3 and noise improved at every corner.
 
 ## Node balance against DC gain
 

@@ -5,16 +5,10 @@ import numpy as np
 from hogpass import bench, measure
 from hogpass.spice import signoff_files
 
-# Open-loop copies of the ladder at the macro's own vf, vq and vcm. In each copy the
-# integrator under test has its node free, one transconductor input stepped in common
-# mode, and every other node forced at vcm through its ports. The copies sit in a deck of
-# their own, because beside the macro they made every operating point fifteen times slower.
-STRUCTURES = """
-* macro levels at the trimmed codes
-vvf vf 0 dc 1.2
-vvq vq 0 dc 1.0
-vhold hold 0 dc 0.7
-
+# Open-loop copies of the ladder. In each copy the integrator under test has its node free,
+# one transconductor input stepped in common mode, and every other node forced at the
+# level on node hold through its ports.
+OPEN_LOOP = """
 * node 1 from the input pair, and from node 2
 vstep_in step_in hold dc 0 ac 1
 xopen_in step_in step_in o_in_p o_in_n hold hold hold hold vf vq 0 ladder
@@ -33,6 +27,24 @@ xopen_c hold hold hold hold step_c step_c o_c_p o_c_n vf vq 0 ladder
 """
 PATHS = {"node1_from_input": "o_in", "node1_from_node2": "o_fb", "node2_from_node1": "o_a",
          "node2_from_node3": "o_b", "node3_from_node2": "o_c"}
+
+# The copies sit in a deck of their own at the macro's vf, vq and vcm, because beside the
+# macro they made every operating point fifteen times slower.
+STRUCTURES = """
+* macro levels at the trimmed codes
+vvf vf 0 dc 1.2
+vvq vq 0 dc 1.0
+vhold hold 0 dc 0.7
+""" + OPEN_LOOP
+
+
+def gains(session):
+    """Common-mode gain of each path at the lowest frequency of the last AC run."""
+    result = {}
+    for name, node in PATHS.items():
+        common = (session.vector(f"{node}_p") + session.vector(f"{node}_n")) / 2
+        result[name] = float(np.abs(common[0]))
+    return result
 
 
 def loop_gain(gains):
@@ -62,12 +74,9 @@ def run():
         for source, value in (("vvf", vf), ("vvq", vq), ("vhold", vcm)):
             macro.session.run(f"alter {source} dc={value}")
         macro.session.run("ac lin 1 1e3 1e3")
-        gains = {}
-        for name, node in PATHS.items():
-            common = (macro.session.vector(f"{node}_p") + macro.session.vector(f"{node}_n")) / 2
-            gains[name] = float(np.abs(common[0]))
-        worst_gain.append(measure.worst(gains.values(), "max"))
-        worst_loop.append(loop_gain(gains))
+        path_gains = gains(macro.session)
+        worst_gain.append(measure.worst(path_gains.values(), "max"))
+        worst_loop.append(loop_gain(path_gains))
         bench.progress(f"q code {q_code:2d} (vf {vf:.3f} V, vq {vq:.3f} V, vcm {vcm:.3f} V): "
                        f"worst integrator CM gain {worst_gain[-1]:.3f}, CM loop gain {worst_loop[-1]:.3f}")
 

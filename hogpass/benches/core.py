@@ -6,6 +6,7 @@ import os
 import numpy as np
 
 from hogpass import bench, measure
+from hogpass.benches.cmgain import OPEN_LOOP, PATHS, gains
 from hogpass.spice import Session, SimulationError, signoff_files
 
 # vf and vq of the macro at fc and q codes (0, 0), (0, 31), (31, 0) and (31, 31). They are
@@ -21,30 +22,14 @@ WINDOW = {
 CODES = ((0, 0), (0, 31), (31, 0), (31, 31))
 CAP_HZ = 100e6
 
-# Open-loop copies of the ladder. The closed copy has its inputs and nodes tied together, so
-# it sits at the level where a node, its input and its neighbours agree, and every copy
-# holds its other nodes there. One common-mode step or one differential drive a copy.
+# The closed copy has its inputs and nodes tied together, so it sits at the level where a
+# node, its input and its neighbours agree, and every open-loop copy holds its other nodes
+# there. A differential drive on each node, its neighbours held, gives its capacitance.
 STRUCTURES = """
 * operating level
 xclosed level level level level level level level level vf vq 0 ladder
 ehold hold 0 level 0 1
-
-* node 1 from the input pair, and from node 2
-vstep_in step_in hold dc 0 ac 1
-xopen_in step_in step_in o_in_p o_in_n hold hold hold hold vf vq 0 ladder
-vstep_fb step_fb hold dc 0 ac 1
-xopen_fb hold hold o_fb_p o_fb_n step_fb step_fb hold hold vf vq 0 ladder
-
-* node 2 from node 1, and from node 3
-vstep_a step_a hold dc 0 ac 1
-xopen_a hold hold step_a step_a o_a_p o_a_n hold hold vf vq 0 ladder
-vstep_b step_b hold dc 0 ac 1
-xopen_b hold hold hold hold o_b_p o_b_n step_b step_b vf vq 0 ladder
-
-* node 3 from node 2
-vstep_c step_c hold dc 0 ac 1
-xopen_c hold hold hold hold step_c step_c o_c_p o_c_n vf vq 0 ladder
-
+""" + OPEN_LOOP + """
 * each node driven differentially, its neighbours held
 vdrive1p d1p hold dc 0 ac 0.5
 vdrive1n d1n hold dc 0 ac -0.5
@@ -56,8 +41,6 @@ vdrive3p d3p hold dc 0 ac 0.5
 vdrive3n d3n hold dc 0 ac -0.5
 xdrive3 hold hold hold hold hold hold d3p d3n vf vq 0 ladder
 """
-PATHS = {"node1_from_input": "o_in", "node1_from_node2": "o_fb", "node2_from_node1": "o_a",
-         "node2_from_node3": "o_b", "node3_from_node2": "o_c"}
 
 
 def deck():
@@ -78,15 +61,6 @@ def window(corner):
     if corner not in WINDOW:
         raise SimulationError(f"no window ends are tabled for corner {corner}")
     return WINDOW[corner]
-
-
-def gains(session):
-    """Common-mode gain of each path at the lowest frequency of the last AC run."""
-    result = {}
-    for name, node in PATHS.items():
-        common = (session.vector(f"{node}_p") + session.vector(f"{node}_n")) / 2
-        result[name] = float(np.abs(common[0]))
-    return result
 
 
 def capacitances(session):

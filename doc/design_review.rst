@@ -90,12 +90,12 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - 16
      - The Q window ran out: at ff, 85 C, 1.89 V with R and C high the least deviation sat at q code 31 in nine of ten mismatch samples.
      - high
-     - The c pair's PMOS is a third stronger (8 um) and the Q string spans 0.22 to 0.98 of the ladder's overdrive, so the chosen q code lies well inside the window at every corner and crossing.
+     - The c pair's PMOS is a third stronger (8 um), and the Q string spans 0.06 to 0.97 of the ladder's overdrive, so the chosen q code lies at least eight codes inside the window at every corner and crossing and nine under mismatch.
      - q_margin and q_margin_mismatch rows (at least three codes); crossings in doc/corners.md
    * - 17
      - At ss_cold and 1.71 V, 250 MHz needed vf = 1.55 V with vt at 1.12 V, which left no room for spare codes, mismatch or the drawn core's wiring.
      - high
-     - The MIM per node was cut (node totals about 470, 1000 and 460 fF a side, wiring included), so 250 MHz needs about 0.31 V of overdrive at every corner. The supply testbench checks that the highest code in use plus three still regulates at 1.71 V.
+     - The MIM per node was cut, so with the drawn wiring and the longer NMOS of the final ladder (node totals 631, 1107 and 556 fF a side at tt) 250 MHz needs vf = 1.35 V at ss_cold (0.36 V of overdrive). The supply testbench checks that the highest code in use plus three still regulates at 1.71 V (about 1 mV of error).
      - fc_margin and fc_margin_mismatch rows; regulation_mv of the supply testbench
    * - 18
      - With 0.65 per integrator the common-mode loop gain k2 (k1 + k3) would be 0.85, and at the specification's 0.8 per integrator the ladder would latch.

@@ -40,9 +40,9 @@ No DC current flows in the tap tree, because vf_sense drives only the regulator'
 |---|---|---|
 | MF | pfet_01v8_lvt W=60 L=2 nf=12 | copy of M4 of the bias cell |
 | MFC | pfet_01v8_lvt W=60 L=0.5 nf=12 | cascode on pcas. At ss_cold and 1.71 V, MF stays 0.13 V and MFC 0.18 V inside saturation. |
-| R_lift (RL) | res_high_po W=1.41 L=62.22 | 14.6 kohm, the overdrive at code 0 and the regulator's input level at ff_hot (0.89 V) |
+| R_lift (RL) | res_high_po W=1.41 L=71.53 | 16.8 kohm, the overdrive at code 0 and the regulator's input level at ff_hot (0.88 V) |
 | MS | nfet_01v8 W=4 L=2 nf=2 | copy of the nbias diode M6 |
-| RS0 to RS30 | res_high_po W=2.85, L from 3.23 to 11.34 | 0.51 to 1.44 kohm, 3.5 % of the resistance above each one |
+| RS0 to RS30 | res_high_po W=2.85, L from 3.87 to 13.17 | 0.59 to 1.65 kohm, 3.5 % of the resistance above each one |
 
 The estimated wire loads of the top level, until the macro is drawn, are 2 fF on each tap, 5 fF on vt, vf_ref, vf_sense, pbias and pcas, 10 fF on nbias and 50 fF on vf.
 
@@ -86,6 +86,8 @@ The code window, from the same run and from the tune testbench at the crossings 
 | ff_hot, ten mismatch samples | 7 to 11 | 7 | 246.8 to 253.4 MHz | |
 
 The largest step of the cutoff between neighbouring codes is 3.9 % at tt, 4.3 % at ss_cold and 3.5 % at ff_hot, over every pair of codes that the trim measured. 250 MHz at ss_cold needs vf of 1.42 V at 1.71 V. The top code reaches 425 MHz at tt, so the 400 MHz stretch is kept.
+
+These figures are from the ladder with NMOS at 0.15 um. The ladder's NMOS were then lengthened to 0.45 um for matching, which lowered the gm per node capacitance, and every resistor of the cutoff string was scaled by 1.147 (four codes) to re-centre the window. The sign-off run then read a drift of 0.30, 0.70 and 0.38 % at tt, ss_cold and ff_hot, fc codes 16, 21 and 10, vf of 1.35 V for 250 MHz at ss_cold, and a regulation error of about 1 mV at fc code 24 and 1.71 V (`signoff run signoff/hogpass.toml`, see the corners note for the crossings).
 
 ## Limitations
 

@@ -25,7 +25,7 @@ Every pair is common-centroid along its row, with a dummy at each row end. Dummi
 | Devices | Unit | Row |
 |---|---|---|
 | transconductor pfets | half device, 3 fingers of 2 um | D A B B A D |
-| transconductor nfets | one 1 um finger | D A B B D A A B D |
+| transconductor nfets | one 3 um finger at 0.45 um | D A B B D A A B D |
 | node_load b pfets | one unit's device, 2 fingers | D A B B A D |
 | node_load c pfets (vq nwell) | one unit's device, 4 fingers | D A B B A D |
 | node_load b and c nfets | one unit's device | D bA bB bB bA D cA cB cB cA D |
@@ -34,15 +34,15 @@ A is the p side and B the n side. A transconductor's nfet has three fingers a si
 
 ## Node capacitance
 
-The core testbench (`hogpass/benches/core.py`) gives each node's capacitance a side from the imaginary part of its admittance at 100 MHz, with the node driven differentially and its neighbours held at the operating level, in the middle of the cutoff and Q windows. The drawn wiring adds about 140 fF a side to nodes 1 and 2 and 100 fF to node 3, so the MIM units were cut from 8.4, 10.3 and 9.1 um to the sizes above. The extracted totals then equal those of the schematic as it was trimmed before the layout (former MIM sizes and a 10 fF wire estimate a side).
+The core testbench (`hogpass/benches/core.py`) gives each node's capacitance a side from the imaginary part of its admittance at 100 MHz, with the node driven differentially and its neighbours held at the operating level, in the middle of the cutoff and Q windows. The drawn wiring adds about 140 fF a side to nodes 1 and 2 and 100 fF to node 3, so the MIM units were cut from 8.4, 10.3 and 9.1 um to the sizes above. The NMOS of every inverter were later lengthened from 0.15 to 0.45 um for matching, which added about 170, 115 and 105 fF a side to nodes 1, 2 and 3.
 
-| Corner | Node 1 (fF) | Node 2 (fF) | Node 3 (fF) | Node 2 / node 1 | Node 3 / node 1 | Schematic ratios |
-|---|---|---|---|---|---|---|
-| tt | 472.3 | 998.6 | 457.6 | 2.114 | 0.969 | 2.115, 0.969 |
-| ss_cold | 477.1 | 1086.1 | 481.0 | 2.276 | 1.008 | 2.225, 0.996 |
-| ff_hot | 474.6 | 920.4 | 439.1 | 1.939 | 0.925 | 1.979, 0.936 |
+| Corner | Node 1 (fF) | Node 2 (fF) | Node 3 (fF) | Node 2 / node 1 | Node 3 / node 1 |
+|---|---|---|---|---|---|
+| tt | 630.8 | 1107.3 | 555.9 | 1.755 | 0.881 |
+| ss_cold | 639.1 | 1196.9 | 581.3 | 1.873 | 0.910 |
+| ff_hot | 630.4 | 1027.4 | 535.8 | 1.630 | 0.850 |
 
-The extracted figures are from `signoff run signoff/hogpass_core.toml`. The schematic ratios are from the same testbench on the schematic ladder with the former MIM sizes and wire estimates (`signoff sim ... core --schematic`). The ratios are not 1 : 2 : 1 because the buffer replica on node 1 and the buffer on node 3 are outside the ladder. They agree within 0.1 % at tt and within 2.3 % at the corners. The wiring capacitance does not follow the MIM's cap corners, so node 2 gains on nodes 1 and 3 at ss_cold and loses at ff_hot. The netlist `spice/ladder.spice` alone carries none of the wiring, so it reads 15 to 30 % low on each node, and the macro must simulate the extraction.
+The figures are from `signoff run signoff/hogpass_core.toml` in the CI run of 2026-12-22 (commit 75b71c8). Nodes 1 and 3 each carry a buffer input of about 70 fF a side outside the ladder. With MIM sized for exactly 1 : 2 : 1 including those inputs (3.0, 9.77 and 6.83 um), the trimmed response was as flat but the DC gain rose by about 1 dB at every corner, so the MIM sides above were kept (see the design failures). The wiring capacitance does not follow the MIM's cap corners, so node 2 gains on nodes 1 and 3 at ss_cold and loses at ff_hot. The netlist `spice/ladder.spice` alone carries none of the wiring, so the macro must simulate the extraction.
 
 ## Checks
 
@@ -52,9 +52,9 @@ The extracted figures are from `signoff run signoff/hogpass_core.toml`. The sche
 |---|---|
 | drc | no violation in the kit's KLayout deck or in Magic's full rules |
 | lvs | 112 devices and 11 ports match, after parallel devices are merged and the dummies dropped |
-| pex | 931 fF of wiring capacitance, capacitance only |
-| core_cm_gain | 0.629 at tt, 0.649 at ss_cold, 0.589 at ff_hot (at most 0.8) |
-| faults | gyrator_uncrossed is caught by lvs |
+| pex | 995 fF of wiring capacitance, capacitance only |
+| core_cm_gain | 0.697 at tt, 0.707 at ss_cold, 0.671 at ff_hot (at most 0.8) |
+| faults | gyrator_uncrossed (layout) and c_pair_uncrossed (node_load schematic) are caught by lvs |
 
 The common-mode gain is the worst of five open-loop paths (node 1 from the input pair and from node 2, node 2 from nodes 1 and 3, node 3 from node 2) over the four pairings of fc and q codes 0 and 31, with vf and vq from sources. The window ends are tabled in `hogpass/benches/core.py` for each corner, read from the macro's schematic at those codes, and must be read again after any change to the strings or regulators. Node 2 from node 1 at fc code 31 and q code 0 is the worst path at every corner.
 

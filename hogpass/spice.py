@@ -10,7 +10,7 @@ import numpy as np
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such vector|is not available|Transient op|doAnalyses|incomplete or empty netlist|"
-                   r"Unable to open|could not find a valid modelname", re.I)
+                   r"Unable to open|could not find a valid modelname|Too (many|few) parameters for subcircuit", re.I)
 SETTINGS = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue"]
 
 

@@ -1,6 +1,6 @@
 # Ladder layout
 
-The filter core is drawn as one leaf cell, `ladder`, by the Magic Tcl script `layout/ladder.tcl`. It holds the eight transconductors, the eight node_load units and the sixteen MIM units of `spice/ladder.spice`, abutted in one cell so that DRC and LVS see every seam between the integrators. The script places the kit's own device generators (`magic::gencell_makecell sky130::sky130_fd_pr__...`), draws its own taps, straps and bus, labels every port on metal 3 in the top cell, and writes `build/layout/ladder.gds`. The cell is 74.1 um wide and 219.0 um high.
+The filter core is drawn as one leaf cell, `ladder`, by the Magic Tcl script `layout/ladder.tcl`. It holds the eight transconductors, the eight node_load units and the sixteen MIM units of `spice/ladder.spice`, abutted in one cell so that DRC and LVS see every seam between the integrators. The script places the kit's own device generators (`magic::gencell_makecell sky130::sky130_fd_pr__...`), draws its own taps, straps and bus, labels every port on metal 3 in the top cell, and writes `build/layout/ladder.gds`. The cell is 74.1 um wide and 247.0 um high (18,301 um2).
 
 ![The drawn ladder, turned on its side: node 3 on the left, node 1 on the right, MIM arrays below the bus](ladder_layout.png)
 

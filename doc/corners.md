@@ -4,7 +4,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors a
 
 ## Crossings
 
-The crossings are defined in `corners/crossings.toml`, which includes the sign-off configuration and adds four corners. `make crossings` runs the unit, loops, startup, powerdown, wake, tune, cmgain and supply testbenches at each of them. The figures below are from that command on 2026-12-22 at commit d56bce5, and every row of the sign-off configuration that these testbenches feed was met at every crossing.
+The crossings are defined in `corners/crossings.toml`, which includes the sign-off configuration and adds four corners. `make crossings` runs the unit, loops, startup, powerdown, wake, tune, cmgain and supply testbenches at each of them. The figures below are from that command on 2026-12-22 at commit d56bce5, and every row of the sign-off configuration that these testbenches feed was met at every crossing. The noise, hd3 and function testbenches were not run at the crossings.
 
 | Figure | ss, 0 C, 1.89 V, R C high | ff, 85 C, 1.71 V, R C low | ss, 0 C, 1.71 V, R C low | ff, 85 C, 1.89 V, R C high | Limit |
 |---|---|---|---|---|---|

@@ -20,7 +20,8 @@ xftree vdd vss fc0 fc1 fc2 fc3 fc4 vf ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 f
 + tap_tree
 xfregulator vdd vss en nbias vf_ref vf_sense vf_drive regulator
 
-* estimated wiring of the bias and cutoff nets, until the macro is drawn
+* estimated wiring of the bias and cutoff nets, until the macro is drawn (the string's taps
+* carry theirs in the string cell)
 cwnbias nbias vss 10f
 cwpbias pbias vss 5f
 cwpcas pcas vss 5f
@@ -28,37 +29,6 @@ cwvt vt vss 5f
 cwvfref vf_ref vss 5f
 cwvfsense vf_sense vss 5f
 cwvf vf vss 50f
-cwft1 ft1 vss 2f
-cwft2 ft2 vss 2f
-cwft3 ft3 vss 2f
-cwft4 ft4 vss 2f
-cwft5 ft5 vss 2f
-cwft6 ft6 vss 2f
-cwft7 ft7 vss 2f
-cwft8 ft8 vss 2f
-cwft9 ft9 vss 2f
-cwft10 ft10 vss 2f
-cwft11 ft11 vss 2f
-cwft12 ft12 vss 2f
-cwft13 ft13 vss 2f
-cwft14 ft14 vss 2f
-cwft15 ft15 vss 2f
-cwft16 ft16 vss 2f
-cwft17 ft17 vss 2f
-cwft18 ft18 vss 2f
-cwft19 ft19 vss 2f
-cwft20 ft20 vss 2f
-cwft21 ft21 vss 2f
-cwft22 ft22 vss 2f
-cwft23 ft23 vss 2f
-cwft24 ft24 vss 2f
-cwft25 ft25 vss 2f
-cwft26 ft26 vss 2f
-cwft27 ft27 vss 2f
-cwft28 ft28 vss 2f
-cwft29 ft29 vss 2f
-cwft30 ft30 vss 2f
-cwft31 ft31 vss 2f
 
 * Q supply
 xqstring vf vt vss qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13

@@ -44,7 +44,7 @@ No DC current flows in the tap tree, because vf_sense drives only the regulator'
 | MS | nfet_01v8 W=4 L=2 nf=2 | copy of the nbias diode M6 |
 | RS0 to RS30 | res_high_po W=2.85, L from 3.87 to 13.17 | 0.59 to 1.65 kohm, 3.5 % of the resistance above each one |
 
-The estimated wire loads of the top level, until the macro is drawn, are 2 fF on each tap, 5 fF on vt, vf_ref, vf_sense, pbias and pcas, 10 fF on nbias and 50 fF on vf.
+The estimated wire loads, until the macro is drawn, are 2 fF on each tap (in the string cell, as in the Q string), and 5 fF on vt, vf_ref, vf_sense, pbias and pcas, 10 fF on nbias and 50 fF on vf (at the top level).
 
 ## Supply testbench
 

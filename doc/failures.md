@@ -41,3 +41,7 @@ The longer NMOS added about 170 fF a side to node 1, 115 fF to node 2 and 105 fF
 ## Trim cycling between two code pairs
 
 At ff_hot the trim handed the codes back and forth between fc 14, q 10 and fc 15, q 11, because the deviation changes by 0.01 dB over three Q codes there, and it failed after four rounds. The same happened in two of ten mismatch samples at ss_cold. When the alternation returns to a pair it has visited, the trim now keeps the pair of that cycle whose cutoff is nearest 250 MHz.
+
+## cmgain testbench out of time
+
+With the drawn ladder, the cmgain testbench held its five open-loop ladder copies in the macro's own deck. Every operating point then needed gmin stepping over the whole circuit and took about 30 s, so the 32 Q codes ran past the testbench's 20 minutes and signoff killed it at tt and ss_cold. The copies now sit in a second deck, held at the vf, vq and vcm that the macro gives at each Q code, and the testbench takes about two minutes a corner with the same figures (0.681 and 0.449 at tt).

@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists venv macro plots crossings unit-test signoff test clean layout
+.PHONY: all netlists venv model macro plots crossings unit-test signoff test clean layout
 
 all: macro
 
@@ -25,18 +25,25 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# Compile the Verilog-A model for ngspice
+model: build/model/hogpass.osdi
+
+build/model/hogpass.osdi: model/hogpass.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Trim the macro at tt and print its figures
-macro: venv netlists layout
+macro: venv netlists layout model
 	signoff sim signoff/hogpass.toml tune function --corner tt --samples 0 --out build/signoff/macro
 
 # Plot the trimmed response at the three corners against the prototype
-plots: venv netlists layout
+plots: venv netlists layout model
 	signoff sim signoff/hogpass.toml tune --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/plots
 	$(PYTHON) -m hogpass.plot build/signoff/plots/spec/tune doc/response.png
 
 # Run each block's shortest testbench once at the crossings of the specification's ranges
 CROSSINGS := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high
-crossings: venv netlists layout
+crossings: venv netlists layout model
 	signoff sim corners/crossings.toml unit loops startup powerdown wake tune cmgain supply \
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
@@ -60,7 +67,7 @@ unit-test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Run every check of both configurations, print what is still pending, and fail on SIGNOFF FAIL
-signoff: venv netlists layout
+signoff: venv netlists layout model
 	status=0; \
 	signoff run signoff/hogpass_core.toml || status=1; \
 	signoff run signoff/hogpass.toml || status=1; \

@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -46,12 +47,10 @@ def code_sources():
     return "\n".join(lines)
 
 
-def testbench(title, enable="dc {vdd}", input_p="dc 0 ac 0.5", input_n="dc 0 ac -0.5", second_p="dc 0", second_n="dc 0",
-              driver_cm="ecm drive_cm 0 vcm 0 1", extra=""):
-    """The macro between a 100 ohm differential driver whose common mode follows vcm and 100 fF a side."""
+def macro_circuit(enable="dc {vdd}"):
+    """The macro on its supply, enable and code pins."""
     header, netlist = signoff_files()
-    return f"""* {title}
-.include {header}
+    return f""".include {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'hogpass.spice'}
 
@@ -63,7 +62,17 @@ ren en_source en 100
 
 * macro
 xdut vdd 0 en inp inn outp outn vcm fc0 fc1 fc2 fc3 fc4 q0 q1 q2 q3 q4 hogpass
+"""
 
+
+def testbench(title, enable="dc {vdd}", input_p="dc 0 ac 0.5", input_n="dc 0 ac -0.5", second_p="dc 0", second_n="dc 0",
+              driver_cm="ecm drive_cm 0 vcm 0 1", extra="", circuit=None):
+    """The circuit, the macro unless given, between a 100 ohm differential driver whose common mode
+    follows vcm and 100 fF a side."""
+    if circuit is None:
+        circuit = macro_circuit(enable)
+    return f"""* {title}
+{circuit}
 * driver
 {driver_cm}
 vinp drive_p1 drive_cm {input_p}
@@ -137,6 +146,38 @@ class Macro:
             progress(f"fc code {fc_code:2d}, q code {q_code:2d}: cutoff {cutoff / 1e6:7.1f} MHz, "
                      f"deviation {self.points[key].deviation:.2f} dB")
         return self.points[key]
+
+
+NOISE_COMMAND = "noise v(outp,outn) vinp dec 40 1e5 6e8"
+NOISE_BAND_HZ = (100e3, 500e6)
+
+
+def last_noise_spectrum(session):
+    """Frequencies and density of the noise analysis just run."""
+    # ngspice numbers plots across analyses, and the spectrum comes just before the totals
+    total = session.run("echo plot $curplot")[-1].split()[-1]
+    match = re.fullmatch(r"noise(\d+)", total)
+    if not match:
+        raise SimulationError(f"the noise analysis left the plot {total}")
+    session.run(f"setplot noise{int(match[1]) - 1}")
+    return session.vector("frequency").real, session.vector("onoise_spectrum").real
+
+
+def output_noise(session):
+    """Differential output noise density referred to the driver's p side, and its integral over the band."""
+    session.run(NOISE_COMMAND)
+    f, density = last_noise_spectrum(session)
+    return f, density, measure.integrated_noise_v(f, density, *NOISE_BAND_HZ)
+
+
+def third_harmonic(session, tone_hz, periods):
+    """HD3 in dBc and the fundamental's peak at the output, settled for two periods."""
+    span = (2 + periods) / tone_hz
+    session.run(f"tran 10p {span:g} {2 / tone_hz - 1e-9:g} 10p")
+    time = session.vector("time").real
+    output = (session.vector("outp") - session.vector("outn")).real
+    return (measure.hd3_dbc(time, output, tone_hz, periods=periods),
+            measure.tone_amplitude(time, output, tone_hz, periods=periods))
 
 
 def descend(cost, code):

@@ -296,3 +296,44 @@ def read_columns(path, names):
             raise MeasureError(f"{path} has no column {name}; it has {', '.join(header)}")
         columns[name] = table[:, header.index(name)]
     return columns
+
+
+def odd_terms(x, y, span):
+    """Linear and cubic coefficients of y(x) over |x| <= span, from a fit of the odd terms up to the fifth.
+
+    The fifth-order term takes up the curve's far ends, so that the cubic term is the local one.
+    """
+    x = _scale(x, "sweep", positive=False)
+    y = _array(y, "response")
+    if x.size != y.size:
+        raise MeasureError("sweep and response differ in length")
+    span = _finite(span, "span")
+    inside = np.abs(x) <= span
+    if span <= 0 or np.count_nonzero(inside) < 7 or x[0] > -span * 0.99 or x[-1] < span * 0.99:
+        raise MeasureError(f"the sweep from {x[0]:g} to {x[-1]:g} does not cover +-{span:g} with seven points")
+
+    # remove the even part, which a balanced circuit lacks and a fit of odd terms cannot hold
+    odd = (y[inside] - np.interp(-x[inside], x, y)) / 2
+    basis = np.column_stack([x[inside], x[inside] ** 3, x[inside] ** 5])
+    coefficients, *_ = np.linalg.lstsq(basis, odd, rcond=None)
+    return float(coefficients[0]), float(coefficients[1])
+
+
+def white_and_flicker(f, density):
+    """White level and flicker coefficient of a current noise density S(f) = white + flicker / f.
+
+    density is in A/sqrt(Hz); the fit weighs every point by its own level, so that the low
+    frequencies, where flicker rules, count as much as the high ones.
+    """
+    f = _scale(f, "frequency")
+    density = _array(density, "noise density")
+    if f.size != density.size:
+        raise MeasureError("frequency and noise density differ in length")
+    if np.any(density <= 0):
+        raise MeasureError("a noise density must be positive to fit")
+    power = density ** 2
+    basis = np.column_stack([1 / power, 1 / (f * power)])
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
+    if white <= 0 or flicker < 0:
+        raise MeasureError(f"the density does not fit white plus flicker noise (white {white:.3g}, flicker {flicker:.3g})")
+    return float(white), float(flicker)

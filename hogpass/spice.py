@@ -10,7 +10,7 @@ import numpy as np
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such vector|is not available|Transient op|doAnalyses|incomplete or empty netlist|"
-                   r"Unable to open|could not find a valid modelname|Too (many|few) parameters for subcircuit", re.I)
+                   r"Unable to open|could not find a valid modelname|Unknown model type|Too (many|few) parameters for subcircuit", re.I)
 SETTINGS = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue"]
 
 
@@ -58,6 +58,12 @@ class Session:
         Session._open = True
         for line in SETTINGS:
             self.run(line)
+
+        # The shared library skips the user start-up file that signoff writes for the run, and
+        # with it the compiled Verilog-A, so read it here.
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        if folder and (Path(folder) / ".spiceinit").is_file():
+            self.run(f"source {(Path(folder) / '.spiceinit').resolve()}")
 
     def _output(self, text, _identity, _user):
         line = text.decode(errors="replace")

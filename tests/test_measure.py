@@ -410,3 +410,67 @@ def test_read_columns_missing_file_and_name(tmp_path):
     path.write_text(" frequency v(out)\n 1.0 2.0\n 2.0 3.0\n")
     with pytest.raises(MeasureError):
         measure.read_columns(path, ["v(missing)"])
+
+
+# large-signal curves
+
+SWEEP = np.linspace(-0.3, 0.3, 61)
+
+
+def test_odd_terms_of_a_known_polynomial():
+    # an even term and a fifth-order term must not leak into the linear and cubic ones
+    curve = 930e-6 * SWEEP + 150e-6 * SWEEP ** 3 - 40e-6 * SWEEP ** 5 + 20e-6 * SWEEP ** 2 + 1e-6
+    linear, cubic = measure.odd_terms(SWEEP, curve, 0.25)
+    assert linear == pytest.approx(930e-6, rel=1e-6)
+    assert cubic == pytest.approx(150e-6, rel=1e-4)
+
+
+def test_odd_terms_keep_their_signs():
+    linear, cubic = measure.odd_terms(SWEEP, -2e-3 * SWEEP + 5e-4 * SWEEP ** 3, 0.25)
+    assert linear == pytest.approx(-2e-3, rel=1e-6)
+    assert cubic == pytest.approx(5e-4, rel=1e-4)
+
+
+def test_odd_terms_need_the_whole_span():
+    with pytest.raises(MeasureError):
+        measure.odd_terms(SWEEP[SWEEP > -0.1], SWEEP[SWEEP > -0.1], 0.25)
+
+
+def test_odd_terms_reject_garbled_input():
+    curve = list(SWEEP)
+    curve[5] = "x"
+    with pytest.raises(MeasureError):
+        measure.odd_terms(SWEEP, curve, 0.25)
+    with pytest.raises(MeasureError):
+        measure.odd_terms(SWEEP, SWEEP[:-1], 0.25)
+
+
+# noise fit
+
+NOISE_F = np.logspace(3, 9, 61)
+
+
+def test_white_and_flicker_of_a_known_density():
+    density = np.sqrt(7.5e-23 + 2.1e-17 / NOISE_F)
+    white, flicker = measure.white_and_flicker(NOISE_F, density)
+    assert white == pytest.approx(7.5e-23, rel=1e-6)
+    assert flicker == pytest.approx(2.1e-17, rel=1e-6)
+
+
+def test_white_and_flicker_tell_density_from_power():
+    # a density given squared reads as a level far below, not as the same noise
+    density = np.sqrt(7.5e-23 + 2.1e-17 / NOISE_F)
+    white, _ = measure.white_and_flicker(NOISE_F, 2 * density)
+    assert white == pytest.approx(4 * 7.5e-23, rel=1e-6)
+
+
+def test_white_and_flicker_reject_a_rising_density():
+    with pytest.raises(MeasureError):
+        measure.white_and_flicker(NOISE_F, np.sqrt(1e-23 * NOISE_F))
+
+
+def test_white_and_flicker_reject_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.white_and_flicker(NOISE_F, np.zeros_like(NOISE_F))
+    with pytest.raises(MeasureError):
+        measure.white_and_flicker(NOISE_F[::-1], np.ones_like(NOISE_F))

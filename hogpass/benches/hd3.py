@@ -21,12 +21,7 @@ def run():
     figures = {}
     for offset in OFFSETS_V:
         macro.session.run(f"alter voffset dc={offset}")
-        span = (2 + PERIODS) / TONE_HZ
-        macro.session.run(f"tran 10p {span:g} {2 / TONE_HZ - 1e-9:g} 10p")
-        time = macro.session.vector("time").real
-        output = (macro.session.vector("outp") - macro.session.vector("outn")).real
-        figures[offset] = measure.hd3_dbc(time, output, TONE_HZ, periods=PERIODS)
-        fundamental = measure.tone_amplitude(time, output, TONE_HZ, periods=PERIODS)
+        figures[offset], fundamental = bench.third_harmonic(macro.session, TONE_HZ, PERIODS)
         bench.progress(f"input common mode vcm {offset * 1e3:+.0f} mV: HD3 {figures[offset]:.1f} dBc, "
                        f"fundamental {fundamental * 1e3:.1f} mV peak")
 

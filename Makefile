@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists venv model macro plots crossings unit-test signoff test clean layout
+.PHONY: all netlists venv model macro plots records crossings unit-test signoff test clean layout
 
 all: macro
 
@@ -40,6 +40,11 @@ macro: venv netlists layout model
 plots: venv netlists layout model
 	signoff sim signoff/hogpass.toml tune --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/plots
 	$(PYTHON) -m hogpass.plot build/signoff/plots/spec/tune doc/response.png
+
+# Long records from the model at tt, with transistor points, plotted into doc/
+records: venv netlists layout model
+	signoff sim records/records.toml records --corner tt --samples 0 --out build/signoff/records
+	$(PYTHON) -m hogpass.records build/signoff/records/spec/records/tt doc
 
 # Run each block's shortest testbench once at the crossings of the specification's ranges
 CROSSINGS := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high

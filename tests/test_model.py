@@ -1,0 +1,103 @@
+"""Tests of the model's characterisation readings and records, on made-up results with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from hogpass import model, records
+from hogpass.spice import SimulationError
+
+OMEGA = 2 * math.pi * model.CAP_HZ
+
+
+class FakeSession:
+    """Stands in for an ngspice session: vectors by name."""
+
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def vector(self, name):
+        if name not in self.vectors:
+            raise SimulationError(f"ngspice has no vector {name}")
+        return np.asarray(self.vectors[name])
+
+
+def matrix_vectors(charges):
+    """Source currents for a charge matrix {(port, moved): farads}, with a real part that must be ignored."""
+    vectors = {}
+    for drive in model.PORTS:
+        for port in model.PORTS:
+            drawn = 1e-4 + 1j * OMEGA * charges.get((port, drive), 0.0)
+
+            # a source's current flows out of the circuit, so each side carries minus half the drawn current
+            vectors[f"i(vl{drive}_{port}p)"] = [-drawn / 2]
+            vectors[f"i(vl{drive}_{port}n)"] = [drawn / 2]
+    return vectors
+
+
+def test_capacitance_matrix_reads_each_entry_in_place():
+    charges = {("1", "1"): 622e-15, ("2", "2"): 1101e-15, ("3", "3"): 552e-15, ("in", "in"): 115e-15,
+               ("1", "2"): -11e-15, ("2", "1"): 15e-15, ("2", "3"): -12e-15, ("3", "2"): 14e-15,
+               ("1", "in"): 34e-15, ("in", "1"): 8e-15}
+    result = model.capacitance_matrix(FakeSession(matrix_vectors(charges)), OMEGA)
+    for key, value in charges.items():
+        assert result[key] == pytest.approx(value, rel=1e-9), key
+    assert result[("1", "3")] == pytest.approx(0.0, abs=1e-20)
+
+
+def test_capacitance_matrix_keeps_the_sign_of_a_swapped_pair():
+    vectors = matrix_vectors({("2", "1"): 15e-15})
+    vectors["i(vl1_2p)"], vectors["i(vl1_2n)"] = vectors["i(vl1_2n)"], vectors["i(vl1_2p)"]
+    assert model.capacitance_matrix(FakeSession(vectors), OMEGA)[("2", "1")] == pytest.approx(-15e-15)
+
+
+def test_capacitance_matrix_fails_on_a_missing_source():
+    vectors = matrix_vectors({})
+    del vectors["i(vl3_2n)"]
+    with pytest.raises(SimulationError):
+        model.capacitance_matrix(FakeSession(vectors), OMEGA)
+
+
+def parameters(**changes):
+    values = {field.name: 1.0 for field in model.dataclasses.fields(model.Parameters)}
+    values.update(gob=1.2e-3, cbo=88e-15)
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def test_buffer_pole_includes_the_load():
+    assert parameters().buffer_pole_hz == pytest.approx(1.2e-3 / (2 * math.pi * 188e-15))
+
+
+def test_card_holds_every_parameter_once():
+    card = parameters(gm=9.31e-4).card()
+    assert card.startswith(f".model {model.MODEL_NAME} hogpass_model ")
+    names = [item.split("=")[0] for item in card.split()[3:]]
+    assert sorted(names) == sorted(field.name for field in model.dataclasses.fields(model.Parameters))
+    assert "gm=0.000931" in card
+
+
+def test_every_parameter_is_in_the_verilog_a():
+    source = (model.bench.ROOT / "model" / "hogpass.va").read_text()
+    for field in model.dataclasses.fields(model.Parameters):
+        assert f"parameter real {field.name} " in source, field.name
+
+
+# records
+
+def test_record_reads_columns_by_name(tmp_path):
+    (tmp_path / "r.txt").write_text("fc_code model_cutoff_mhz\n0 145.0\n1 150.5\n")
+    columns = records.read(tmp_path, "r.txt")
+    assert list(columns["model_cutoff_mhz"]) == [145.0, 150.5]
+
+
+def test_record_fails_when_missing_or_garbled(tmp_path):
+    with pytest.raises(SystemExit):
+        records.read(tmp_path, "absent.txt")
+    (tmp_path / "g.txt").write_text("a b\n1 2\n3 x\n")
+    with pytest.raises(SystemExit):
+        records.read(tmp_path, "g.txt")
+    (tmp_path / "s.txt").write_text("a b\n1 2\n3\n")
+    with pytest.raises(SystemExit):
+        records.read(tmp_path, "s.txt")

@@ -45,3 +45,11 @@ At ff_hot the trim handed the codes back and forth between fc 14, q 10 and fc 15
 ## cmgain testbench out of time
 
 With the drawn ladder, the cmgain testbench held its five open-loop ladder copies in the macro's own deck. Every operating point then needed gmin stepping over the whole circuit and took about 30 s, so the 32 Q codes ran past the testbench's 20 minutes and signoff killed it at tt and ss_cold. The copies now sit in a second deck, held at the vf, vq and vcm that the macro gives at each Q code, and the testbench takes about two minutes a corner with the same figures (0.681 and 0.449 at tt).
+
+## Model cutoff below the transistors
+
+The first model took each node's capacitance from a copy of the extracted ladder driven on that node with its neighbours held, and nothing else. At tt, at the trimmed fc code 16 and q code 10, it gave 242.6 MHz against the transistors' 251.6 MHz (-3.6 %), beyond the model_cutoff row. With the gm and node totals read inside the ladder itself it still gave 244.4 MHz against 251.9 MHz for the same ladder and buffer on ideal vf and vq, so the missing part was neither gm nor the diagonal. The gyrator's neighbours draw 11 to 15 fF from each other that does not cancel between the crossed and uncrossed transconductors. The model now has the coupling terms, read from four ladder copies that each drive one port with every other port held through a sensing source of its own, and the same case gives 252.0 MHz. With the schematic unit's gm the error is -0.97, +0.35 and -1.60 % at tt, ss_cold and ff_hot.
+
+## Shared ngspice library without the compiled model
+
+The model testbench first stopped with "Unknown model type hogpass_model". signoff writes the `osdi` line into a `.spiceinit` in the folder that `SPICE_USERINIT_DIR` names, and the ngspice program reads it, but the shared library that the command testbenches drive through ctypes does not. The session now sources that file after its own settings, and "Unknown model type" is among the messages that fail a run.

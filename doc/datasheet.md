@@ -1,0 +1,139 @@
+# Hogpass datasheet
+
+Hogpass is a 250 MHz third-order Butterworth low-pass filter for SKY130, delivered as a hard macro. It is meant as the receive anti-alias filter of an optical-link chip, between the transimpedance stage and the ADC. The signal path is fully differential and DC coupled. A 5-bit code sets the cutoff and another sets the Q, so each chip is trimmed once at test and keeps its cutoff over the supply range. An enable pin powers the macro down to below a microampere, and it wakes up within 2 us.
+
+The filter is a doubly terminated LC ladder (1, 2, 1) realised with gyrators of Nauta inverter transconductors. The inverters' supply vf sets their gm and with it the cutoff, and the supply vq of the negative-resistance inverters on every node sets the node losses and with them the Q. Each supply has its own regulator, referenced to a tap of a resistor string that the code pins select. A self-loaded inverter stage buffers node 3 to the output pins. The design is described in the README and the design notes in this folder.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, ground |
+| inp, inn | input | differential input, DC coupled, common mode at vcm |
+| outp, outn | output | buffered differential output, for up to 100 fF a side |
+| vcm | output | quiescent level of a ladder node, for the driver's common-mode servo; it sources no DC current and falls to 0 V in power-down |
+| en | input | enable, active high, CMOS levels |
+| fc[4:0] | input | cutoff code, CMOS levels |
+| q[4:0] | input | Q code, CMOS levels |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| supply vdd | 1.71 | 1.80 | 1.89 | V |
+| temperature | 0 | 27 | 85 | C |
+| driver source resistance, differential | | 100 | | ohm |
+| input common mode, from vcm | -50 | 0 | +50 | mV |
+| input swing, differential, for the HD3 figure | | 150 | | mVpp |
+| load capacitance a side | | 100 | 100 | fF |
+| driver common-mode servo time constant | | | 0.3 | us |
+
+The driver's common mode must follow vcm. With en low vcm is at 0 V, so the servo starts from there on every wake-up.
+
+## Electrical characteristics
+
+Minimum, typical and maximum are over the three sign-off corners: tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). Typical is tt. Each figure is marked by its source:
+
+- E: the macro with its drawn and extracted ladder, the rest on its schematic netlists with estimated wire loads, in the CI run of `.ci/run` on a fresh clone at commit 75b71c8 (2026-12-22, `signoff run signoff/hogpass.toml`).
+- M: the Verilog-A model, characterised in the same session (`signoff sim signoff/hogpass.toml model --corner tt,ss_cold,ff_hot --samples 0` at commit 3f58c9d).
+- R: the long records (`make records` at tt, see [the records](records.md)), model curves with transistor points.
+
+All filter figures are at the codes that the trim chose at that corner, which were fc 16, 21, 10 and q 10, 12, 14 at tt, ss_cold and ff_hot.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| cutoff (-3 dB from the DC gain) | trimmed codes | 247.7 | 251.6 | 253.5 | MHz | E |
+| cutoff over the supply | codes trimmed at 1.80, 1.71 or 1.89 V, then vdd 1.71 to 1.89 V | 246.8 | | 255.3 | MHz | E |
+| cutoff drift over the supply | as above | | 0.30 | 0.70 | % | E |
+| cutoff range by fc code | trimmed q code, fc 0 to 31, tt | 145.0 | | 429.6 | MHz | E (records run) |
+| cutoff step per fc code | | 3.2 | | 4.3 | % | E |
+| DC gain | | -0.38 | +0.02 | +0.18 | dB | E |
+| passband peaking above DC gain | up to 0.8 fc | | 0.00 | 0.00 | dB | E |
+| output noise, differential | 100 kHz to 500 MHz | 329 | 361 | 412 | uVrms | E |
+| output noise density | 1 MHz, tt | | see plot | | nV/rtHz | R |
+| HD3 | 150 mVpp at 50 MHz, worst of input CM at vcm and vcm +- 50 mV | -41.6 | -40.4 | -37.5 | dBc | E |
+| HD3 | as above, input CM at vcm | | -43.1 | | dBc | E (model run) |
+| rejection of a 1 GHz tone against a 50 MHz tone | equal input levels, from enable | 38.8 | 39.4 | 40.1 | dB | E |
+| supply power | trimmed codes, tt | | 4.24 | | mW | E |
+| power-down current | en low | 0.0006 | 0.0045 | 0.60 | uA | E |
+| wake-up time | en rising to vf and vq within 5 mV and output CM within 20 mV, worst of lowest, highest and trimmed codes | 0.90 | 0.90 | 1.24 | us | E |
+| vf regulator phase margin | four code pairings | 66.3 | 66.3 | 78.1 | deg | E |
+| vq regulator phase margin | four code pairings | 74.2 | 78.2 | 80.4 | deg | E |
+| integrator common-mode gain | worst over q codes | 0.62 | 0.68 | 0.71 | | E |
+| model cutoff against transistors | trimmed codes | -1.60 | -0.97 | +0.35 | % | M |
+| model output noise against transistors | | -0.7 | -0.2 | +0.4 | % | M |
+
+The wake-up row gives the smallest, the tt and the largest of the three corners' worst cases. The noise, DC gain and cutoff rows under mismatch (ten fixed-seed samples at every corner in CI, 100 samples at tt outside CI) are in [the corners note](corners.md) and [the mismatch record](mismatch.md).
+
+## Typical curves
+
+![Trimmed response at the three corners against the LC prototype](response.png)
+
+The response at the three corners, at their trimmed codes, against the ideal LC prototype at 250 MHz (E, `make plots`).
+
+![Cutoff against fc code](tuning.png)
+
+The tuning curve at tt and the trimmed q code (R). Crosses are the transistor points that the trim visited, plus both ends of the window.
+
+![Q tuning](q_tuning.png)
+
+The response at every fourth q code at the trimmed fc code, and the largest deviation from the prototype up to the cutoff against q code (R).
+
+![Output noise density](noise.png)
+
+Differential output noise density at the trimmed codes at tt, referred to the driver (R). The model and transistor curves lie on each other.
+
+![HD3 against amplitude and tone](hd3.png)
+
+Third harmonic at the output against input amplitude at 50 MHz and against tone frequency at 150 mVpp (R). The model reads 6 to 18 dB lower than the transistors, so use the transistor points. [The model note](model.md) gives the reasons.
+
+![Wake-up](wake.png)
+
+vf, vq and the output common mode after en rises at tt (E, `make doc/wake.png`).
+
+![The drawn ladder](ladder_layout.png)
+
+The drawn ladder, 74.1 by 247 um (`make doc/ladder_layout.png`).
+
+## Trimming
+
+The cutoff is trimmed once per chip, at any supply within the range, because the cutoff string and every bias mirror make the cutoff independent of vdd to within 0.7 %. The procedure that the testbenches use, and that a production test can copy, is:
+
+1. With q at code 16, find the fc code whose cutoff is nearest 250 MHz by bisection, then check its neighbours.
+2. At that fc code, measure the deviation from the Butterworth prototype up to the cutoff at every fourth q code and walk down from each dip to the code of least deviation.
+3. Repeat both searches at the other's choice until neither moves. Where they hand the codes back and forth, keep the pair whose cutoff is nearest 250 MHz.
+
+Each step of the cutoff string is 3.5 % of the resistance above it, so each fc code moves the cutoff by 3.2 to 4.3 %, and the nearest code is within about 2 % of 250 MHz. The trimmed codes sat at least 8 codes from either end of the fc window and 9 from either end of the q window in every mismatch sample of CI.
+
+### Cutoff code table
+
+Cutoff at each fc code, at the trimmed q code at tt (R). The transistor column is filled where the trim or the window check simulated that code.
+
+See [the records](records.md) for the whole table, with vf at each code.
+
+### Q code
+
+A higher q code raises vq, strengthens the negative-resistance inverters and lowers the node losses, so the response peaks more. At the trimmed fc code, a q code a few steps above the trimmed one adds peaking, and a few steps below rounds the knee. The trim picks the code of least deviation, which was 10, 12 and 14 at tt, ss_cold and ff_hot.
+
+## Power-down and wake-up
+
+With en low, the bias cell and both regulators are off, so the ladder and the buffer have no supply, and vcm falls to 0 V. The supply current is then 0.6 uA at most (ff_hot, leakage of the lvt devices) and a few nA at tt. On en rising, the bias cell starts through its start-up circuit, the regulators slew vf and vq to the coded levels, and the output common mode follows. vf and vq are within 5 mV and the output common mode within 20 mV of their final values after at most 1.24 us (ss_cold), including the driver's common-mode servo.
+
+## Supply sensitivity
+
+The cutoff string hangs from vf, the string's sink and every bias mirror are cascoded, and the regulator's second stage references its first stage to vdd, so no device that sets vf's overdrive has vdd across it. With the codes trimmed at a corner's own supply, the cutoff moves by 0.30 % at tt, 0.70 % at ss_cold and 0.38 % at ff_hot over 1.71 to 1.89 V (E), and by at most 0.74 % at the crossings of the ranges ([the corners note](corners.md)). See [the cutoff supply note](supply.md) for the design.
+
+## Behavioural model
+
+A Verilog-A model of gain, cutoff, noise and HD3, compiled with OpenVAF, is described in [the model note](model.md). Its cutoff agrees with the transistors within 1.6 % and its output noise within 1 % at every corner. Its HD3 does not agree and is not a design figure.
+
+## Not characterised
+
+- Only the ladder is drawn. The regulators, strings, bias, buffer and common-mode reference are simulated from their schematics with estimated wire loads, so the macro's area and the parasitics of those blocks are not known.
+- Temperature is covered at the corners' ends (0 C at ss, 85 C at ff, 27 C at tt) and at the four crossings, not swept.
+- HD3 is simulated at 150 mVpp and 50 MHz on transistors at each corner, and at two more points at tt. The amplitude and frequency curves come from the model, whose HD3 reads low.
+- Input common mode is checked at vcm and 50 mV either side, for HD3 only.
+- Noise is from `.noise` on transistors and includes no supply or substrate noise from outside the macro. Noise on vf and vq reaches the differential output only through mismatch, and `.noise` runs on the nominal circuit.
+- Mismatch is ten samples per corner in CI and 100 at tt outside CI. No sample missed a row.
+- Power-supply rejection, input impedance, output impedance, settling from large steps and the response to a code change while enabled are not characterised.
+- Ageing, ESD and latch-up are outside this macro, which has no pads.

@@ -1,0 +1,119 @@
+"""Wake-up plot from a wake testbench run."""
+
+import argparse
+import re
+from pathlib import Path
+
+import matplotlib
+
+from . import measure
+from .benches import wake_post
+
+matplotlib.use("Agg")
+from matplotlib import pyplot  # noqa: E402
+
+SIGNALS = {"vf": "Vf (V)", "vq": "Vq (V)", "outcm": "output CM (V)"}
+
+
+def run_folder(folder):
+    """The one wake run folder at or under a signoff sim folder."""
+    folder = Path(folder)
+    if (folder / "wake_final.txt").is_file():
+        return folder
+    found = sorted(path.parent for path in folder.glob("spec/wake/*/wake_final.txt"))
+    if not found:
+        raise measure.MeasureError(f"no wake_final.txt in {folder} or under {folder}/spec/wake")
+    if len(found) > 1:
+        raise measure.MeasureError(f"{len(found)} wake runs under {folder}: give one of "
+                                   + ", ".join(str(path) for path in found))
+    return found[0]
+
+
+def printed(folder):
+    """The lines 'name = number' of the run's command.log."""
+    log = folder / "command.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"no {log}")
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def condition(folder):
+    """Corner name with its supply and temperature, from the run's header.spice."""
+    header = folder / "header.spice"
+    text = header.read_text(errors="replace") if header.is_file() else ""
+    supply = re.search(r"(?m)^\.param vdd=(\S+)", text)
+    temperature = re.search(r"(?m)^\.temp (\S+)", text)
+    parts = [folder.name]
+    if supply:
+        parts.append(f"{float(supply[1]):g} V")
+    if temperature:
+        parts.append(f"{float(temperature[1]):g} C")
+    return ", ".join(parts)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="signoff sim --out folder, or the wake run folder in it")
+    parser.add_argument("output", help="PNG file to write")
+    arguments = parser.parse_args()
+
+    # read the final values, the trimmed codes and every record
+    try:
+        folder = run_folder(arguments.folder)
+        finals = measure.read_columns(folder / "wake_final.txt", ["fc", "q"])
+        figures = printed(folder)
+        if "fc_code" not in figures or "q_code" not in figures:
+            raise measure.MeasureError(f"{folder}/command.log prints no fc_code and q_code; "
+                                       "did the wake testbench finish?")
+        trimmed = int(figures["fc_code"]), int(figures["q_code"])
+        records = {}
+        for fc_code, q_code in zip(finals["fc"].astype(int), finals["q"].astype(int)):
+            print(f"reading fc code {fc_code}, q code {q_code}")
+            records[fc_code, q_code] = measure.read_columns(folder / wake_post.record_name(fc_code, q_code),
+                                                            ["time", *SIGNALS])
+        if trimmed not in records:
+            raise measure.MeasureError(f"wake_final.txt has no row for the trimmed fc code {trimmed[0]}, "
+                                       f"q code {trimmed[1]}")
+    except (measure.MeasureError, ValueError) as error:
+        raise SystemExit(f"hogpass.wakeplot: {error}") from None
+
+    # draw the trimmed codes over the lighter window ends
+    figure, axes = pyplot.subplots(len(SIGNALS), 1, sharex=True, figsize=(7, 4), dpi=100)
+    ends = [codes for codes in records if codes != trimmed]
+    colors = dict(zip(ends, ["tab:orange", "tab:green", "tab:red", "tab:purple"])) | {trimmed: "tab:blue"}
+    for codes in [*ends, trimmed]:
+        record, chosen = records[codes], codes == trimmed
+        label = f"fc {codes[0]}, q {codes[1]}" + " (trimmed)" * chosen
+        wake = figures.get(f"wake_fc{codes[0]}_q{codes[1]}_us")
+        if wake is not None:
+            label += f", {wake:.2f} us"
+        for axis, name in zip(axes, SIGNALS):
+            axis.plot(record["time"] * 1e6, record[name], label=label, linewidth=1.4 if chosen else 0.8,
+                      color=colors.get(codes, "tab:gray"), alpha=1.0 if chosen else 0.5)
+
+    # mark the enable edge and label the axes
+    for axis, text in zip(axes, SIGNALS.values()):
+        axis.axvline(wake_post.ENABLE_S * 1e6, color="k", linestyle="--", linewidth=0.8)
+        axis.set_ylabel(text, fontsize=8)
+        axis.tick_params(labelsize=8)
+        axis.grid(True, alpha=0.3)
+    axes[0].annotate("enable", (wake_post.ENABLE_S * 1e6, 1), xycoords=("data", "axes fraction"),
+                     xytext=(3, -10), textcoords="offset points", fontsize=7)
+    axes[-1].legend(fontsize=7, loc="lower right")
+    axes[-1].set_xlabel("time (us)")
+    axes[-1].set_xlim(0, max(record["time"][-1] for record in records.values()) * 1e6)
+    axes[0].set_title(f"Wake-up from enable at {condition(folder)}", fontsize=10)
+    figure.text(0.01, 0.01, "Generated by hogpass.wakeplot from the wake testbench "
+                "(extracted ladder, rest of the macro schematic).", fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(arguments.output)
+    print(f"wrote {arguments.output}")
+
+
+if __name__ == "__main__":
+    main()

@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists venv model macro plots records crossings unit-test signoff test clean layout
+.PHONY: all netlists venv model macro plots records mismatch crossings unit-test signoff test clean layout
 
 all: macro
 
@@ -45,6 +45,18 @@ plots: venv netlists layout model
 records: venv netlists layout model
 	signoff sim records/records.toml records --corner tt --samples 0 --out build/signoff/records
 	$(PYTHON) -m hogpass.records build/signoff/records/spec/records/tt doc
+
+# Summarise 100 mismatch samples of the trim at tt, even when a sample fails, then fail with signoff's status
+mismatch: venv netlists layout model
+	status=0; \
+	signoff sim signoff/hogpass.toml tune --corner tt --samples 100 -j 4 --out build/signoff/mismatch || status=$$?; \
+	$(PYTHON) -m hogpass.mismatch build/signoff/mismatch build/signoff/mismatch/summary.md --plot doc/mismatch.png && exit $$status
+
+# Plot the wake-up at tt for the trimmed, lowest and highest codes
+doc/wake.png: venv netlists layout model
+	status=0; \
+	signoff sim signoff/hogpass.toml wake --corner tt --samples 0 --out build/signoff/wakeplot || status=$$?; \
+	$(PYTHON) -m hogpass.wakeplot build/signoff/wakeplot $@ && exit $$status
 
 # Run each block's shortest testbench once at the crossings of the specification's ranges
 CROSSINGS := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high

@@ -17,7 +17,9 @@ Hogpass is a 250 MHz third-order Butterworth gm-C low-pass filter, delivered as 
  vcm ◄─ cm_reference (one slice of a loaded node)
 ```
 
-The ladder is drawn in Magic (`layout/ladder.tcl`) and every testbench simulates its extraction. The rest of the macro is schematic, with estimated wire loads.
+The ladder is drawn in Magic (`layout/ladder.tcl`) and every testbench simulates its extraction. The rest of the macro is schematic, with estimated wire loads. A Verilog-A model of the whole filter (`model/hogpass.va`) is characterised from block simulations at each corner and compared with the transistors on the cutoff.
+
+The [datasheet](doc/datasheet.md) is the user guide: pins, operating conditions, electrical characteristics over the corners, typical curves, trimming, power-down and wake-up, and what is not characterised.
 
 ![The drawn ladder](doc/ladder_layout.png)
 
@@ -50,7 +52,7 @@ Every figure below comes from the extracted ladder with the rest of the macro on
 | fc code margin, 10 mismatch samples, least | at least 3 | 13 | 8 | 9 | met |
 | q code margin, 10 mismatch samples, least | at least 3 | 9 | 11 | 13 | met |
 | highest cutoff by code, stretch (MHz) | at least 400 at tt | 430 |  |  | met, stretch |
-| model cutoff against transistors (%) | at most 3 | | | | pending: no model yet |
+| model cutoff against transistors (%) | at most 3 | 0.97 | 0.35 | 1.60 | met (model testbench run, see below) |
 
 The drawn ladder alone (`signoff run signoff/hogpass_core.toml`, same run) passes DRC in KLayout and Magic and LVS, and its integrators' common-mode gain, open loop at the ends of the cutoff and Q windows, is 0.70, 0.71 and 0.67 at tt, ss_cold and ff_hot against 0.8. Its node totals are 631, 1107 and 556 fF a side at tt. The crossings of the specification's ranges and the mismatch samples are recorded in [the corners note](doc/corners.md).
 
@@ -74,7 +76,7 @@ The driver's common-mode servo must follow vcm with a time constant of at most 0
 
 ## Using the project
 
-The project needs signoff, the team's sign-off tool, on the PATH, with ngspice, xschem, Magic, Netgen, KLayout, make and Python 3, and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs signoff, the team's sign-off tool, on the PATH, with ngspice, OpenVAF, xschem, Magic, Netgen, KLayout, make and Python 3, and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -91,6 +93,10 @@ Other targets:
 | `make crossings` | runs each block's shortest testbench at the four crossings of the specification's ranges (`corners/crossings.toml`), outside CI |
 | `make plots` | trims the macro at the three corners and plots the response against the prototype |
 | `make doc/ladder_layout.png` | draws the picture of the ladder from its GDS |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/model/hogpass.osdi` |
+| `make records` | runs the long records at tt (model over every fc and q code, HD3 against amplitude and tone, noise spectrum, with transistor points) and writes `doc/records.md` and its plots |
+| `make mismatch` | runs 100 mismatch samples of the trim at tt and writes `doc/mismatch.md` and its histogram |
+| `make doc/wake.png` | plots vf, vq and the output common mode at wake-up at tt |
 
 While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`, and match the drawn ladder in seconds with `signoff extract signoff/hogpass_core.toml ladder`.
 
@@ -108,4 +114,6 @@ CI runs `.ci/run`, which installs the Python packages, netlists the schematics a
 | `tests/` | unit tests of the measurement code, and the planted faults in `tests/cases/` |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
 | `corners/` | the crossings configuration |
-| `doc/` | design notes (ladder, layout, cutoff supply, bias, regulator), the corners and mismatch record, the design review and the design failures |
+| `model/` | the Verilog-A model |
+| `records/` | the configuration of the long records, run outside CI |
+| `doc/` | the datasheet, design notes (ladder, layout, cutoff supply, bias, regulator, model), the corners, mismatch and long records, the design review and the design failures |

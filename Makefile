@@ -43,8 +43,9 @@ plots: venv netlists layout model
 
 # Long records from the model at tt, with transistor points, plotted into doc/
 records: venv netlists layout model
-	signoff sim records/records.toml records --corner tt --samples 0 --out build/signoff/records
-	$(PYTHON) -m hogpass.records build/signoff/records/spec/records/tt doc
+	commit=$$(git describe --always --dirty); \
+	signoff sim records/records.toml records --corner tt --samples 0 --out build/signoff/records && \
+	$(PYTHON) -m hogpass.records build/signoff/records/spec/records/tt doc --commit $$commit
 
 # Summarise 100 mismatch samples of the trim at tt, even when a sample fails, then fail with signoff's status
 mismatch: venv netlists layout model

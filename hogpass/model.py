@@ -113,9 +113,6 @@ class Parameters:
         values = " ".join(f"{field.name}={getattr(self, field.name):.8g}" for field in dataclasses.fields(self))
         return f".model {MODEL_NAME} hogpass_model {values}"
 
-    def settings(self):
-        return " ".join(f"{field.name}={getattr(self, field.name):.8g}" for field in dataclasses.fields(self))
-
     @property
     def buffer_pole_hz(self):
         return self.gob / (2 * math.pi * (self.cbo + LOAD_F))
@@ -237,7 +234,9 @@ class Model:
         self.parameters = parameters
 
     def set(self, parameters):
-        self.session.run(f"altermod {MODEL_NAME} {parameters.settings()}")
+        # ngspice applies only part of a long altermod line to an OSDI model, so set one at a time
+        for field in dataclasses.fields(parameters):
+            self.session.run(f"altermod {MODEL_NAME} {field.name}={getattr(parameters, field.name):.8g}")
         self.parameters = parameters
 
     def response(self, command=bench.AC_SWEEP):

@@ -53,3 +53,7 @@ The first model took each node's capacitance from a copy of the extracted ladder
 ## Shared ngspice library without the compiled model
 
 The model testbench first stopped with "Unknown model type hogpass_model". signoff writes the `osdi` line into a `.spiceinit` in the folder that `SPICE_USERINIT_DIR` names, and the ngspice program reads it, but the shared library that the command testbenches drive through ctypes does not. The session now sources that file after its own settings, and "Unknown model type" is among the messages that fail a run.
+
+## Model parameters set on one altermod line
+
+The first records of the model over every q code showed a response that stayed within 0.03 dB of the prototype from q code 0 to 31, while the transistors deviated by up to 5 dB. The records testbench loads the model once and moves it from one set of block parameters to the next with `altermod`, and ngspice applied only part of one long `altermod` line to the OSDI model, so the output conductance kept its first value. The model now sets each parameter with a command of its own. At q code 31 it then reads a deviation of 5.02 dB against the transistors' 4.99 dB. The model testbench of CI loads its parameters in the model card and was not affected.

@@ -48,7 +48,7 @@ With the drawn ladder, the cmgain testbench held its five open-loop ladder copie
 
 ## Model cutoff below the transistors
 
-The first model took each node's capacitance from a copy of the extracted ladder driven on that node with its neighbours held, and nothing else. At tt, at the trimmed fc code 16 and q code 10, it gave 242.6 MHz against the transistors' 251.6 MHz (-3.6 %), beyond the model_cutoff row. With the gm and node totals read inside the ladder itself it still gave 244.4 MHz against 251.9 MHz for the same ladder and buffer on ideal vf and vq, so the missing part was neither gm nor the diagonal. The gyrator's neighbours draw 11 to 15 fF from each other that does not cancel between the crossed and uncrossed transconductors. The model now has the coupling terms, read from four ladder copies that each drive one port with every other port held through a sensing source of its own, and the same case gives 252.0 MHz. With the schematic unit's gm the error is -0.97, +0.35 and -1.60 % at tt, ss_cold and ff_hot.
+The first model took each node's capacitance from a copy of the extracted ladder driven on that node with its neighbours held, and nothing else. At tt, at the trimmed fc code 16 and q code 10, it gave 242.6 MHz against the transistors' 251.6 MHz (-3.6 %), beyond the model_cutoff row. With the gm and node totals read inside the ladder itself it still gave 244.4 MHz against 251.6 MHz for the same ladder and buffer on ideal vf and vq, so the missing part was neither gm nor the diagonal. The gyrator's neighbours draw 11 to 15 fF from each other that does not cancel between the crossed and uncrossed transconductors. The model now has the coupling terms, read from four ladder copies that each drive one port with every other port held through a sensing source of its own, and the same case gives 252.0 MHz. With the schematic unit's gm the error is -0.97, +0.35 and -1.60 % at tt, ss_cold and ff_hot.
 
 ## Shared ngspice library without the compiled model
 

@@ -51,7 +51,16 @@ From `signoff sim signoff/hogpass.toml model --corner tt,ss_cold,ff_hot --sample
 
 The cutoff row (model_cutoff, at most 3 %) is met at every corner. Most of the remaining cutoff error is the unit's gm. The schematic unit reads 931, 1014 and 866 uS at tt, ss_cold and ff_hot, while the same transconductor inside the extracted ladder reads 942, 1012 and 884 uS.
 
-The model's HD3 is 6 to 18 dB lower than the transistors', so it must not be used as a linearity figure. A DC sweep of the extracted ladder with ideal vf and vq at tt shows a static cubic term at node 3 of -1.26 V/V^3 against the model's -0.05. The transistors' distortion therefore comes mostly from terms that the model leaves out: the common-mode shift of the nodes with signal, which moves gm and the node loads' conductance, the voltage dependence of the device capacitances (the same ladder gives -54 dBc at node 3 from its static curve and -49.7 dBc at 50 MHz), and the regulated vf and vq moving with the ladder's current at twice the tone (the ladder with ideal supplies gives -46.0 dBc at the output, the macro -43.1 dBc). The input common mode matters as much: 50 mV below vcm the macro reads -50.3 dBc at tt.
+The model's HD3 is 6 to 18 dB lower than the transistors', so it must not be used as a linearity figure. Its output HD3 is almost all the buffer's own cubic term, because the model's nodes are nearly linear. Scratch runs at tt, at the trimmed codes, on the extracted ladder and the buffer with ideal vf and vq (decks not kept in the project) split the transistors' figure as follows:
+
+| Case | HD3 at 150 mVpp, 50 MHz (dBc) |
+|---|---|
+| macro, regulated vf and vq (model testbench) | -43.1 |
+| ladder and buffer on ideal vf and vq, transient | -46.4 |
+| the same, from the cubic term of its DC transfer curve | -48.6 |
+| model | -50.6 |
+
+About 3 dB therefore comes from vf and vq moving with the ladder's current at twice the tone, and about 2 dB from the voltage dependence of the device capacitances. At node 3 the static curve of the ladder has a cubic term of -1.26 V/V^3 against the model's -0.05. A static calculation of the same ladder from each side's two-dimensional DC curves of a transconductor half and a node-load half (input and output, own and other side) gives -1.22 V/V^3, so the missing part is the nodes' common-mode shift with signal, which moves gm and the node loads' conductance (node 1 falls 43 mV at 250 mV of input). A model that carries each side, and with it the common mode, would close the static part. The input common mode matters as much: 50 mV below vcm the macro reads -50.3 dBc at tt (hd3 testbench).
 
 ## Planted fault
 

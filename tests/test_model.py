@@ -7,20 +7,9 @@ import pytest
 
 from hogpass import model, records
 from hogpass.spice import SimulationError
+from test_core import FakeSession
 
 OMEGA = 2 * math.pi * model.CAP_HZ
-
-
-class FakeSession:
-    """Stands in for an ngspice session: vectors by name."""
-
-    def __init__(self, vectors):
-        self.vectors = vectors
-
-    def vector(self, name):
-        if name not in self.vectors:
-            raise SimulationError(f"ngspice has no vector {name}")
-        return np.asarray(self.vectors[name])
 
 
 def matrix_vectors(charges):

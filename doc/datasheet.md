@@ -36,6 +36,7 @@ Minimum, typical and maximum are over the three sign-off corners: tt (tt, 1.80 V
 
 - E: the macro with its drawn and extracted ladder, the rest on its schematic netlists with estimated wire loads, in the CI run of `.ci/run` on a fresh clone at commit 75b71c8 (2026-12-22, `signoff run signoff/hogpass.toml`).
 - M: the Verilog-A model, characterised in the same session (`signoff sim signoff/hogpass.toml model --corner tt,ss_cold,ff_hot --samples 0` at commit 3f58c9d).
+- E (100 samples): the same netlists in 100 mismatch samples at tt, from `make mismatch` started at commit 5e842e1 (see [the mismatch record](mismatch.md)).
 - R: the long records (`make records` at tt, see [the records](records.md)), model curves with transistor points.
 
 All filter figures are at the codes that the trim chose at that corner, which were fc 16, 21, 10 and q 10, 12, 14 at tt, ss_cold and ff_hot.
@@ -63,7 +64,23 @@ All filter figures are at the codes that the trim chose at that corner, which we
 | model cutoff against transistors | trimmed codes | -1.60 | -0.97 | +0.35 | % | M |
 | model output noise against transistors | | -0.7 | -0.2 | +0.4 | % | M |
 
-The wake-up row gives the smallest, the tt and the largest of the three corners' worst cases. The noise, DC gain and cutoff rows under mismatch (ten fixed-seed samples at every corner in CI, 100 samples at tt outside CI) are in [the corners note](corners.md) and [the mismatch record](mismatch.md).
+The wake-up row gives the smallest, the tt and the largest of the three corners' worst cases.
+
+### Under mismatch
+
+Every sign-off run trims ten fixed-seed mismatch samples at each corner, and 100 samples at tt were run outside CI (`make mismatch`, see [the mismatch record](mismatch.md)). Every sample met every row. The spread at tt over the 100 samples, at each sample's own trimmed codes, is:
+
+| Parameter | Mean | Standard deviation | Min | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| cutoff | 250.0 | 2.9 | 245.3 | 254.8 | MHz | E (100 samples) |
+| DC gain | +0.086 | 0.288 | -0.605 | +0.972 | dB | E (100 samples) |
+| peaking | 0.000 | 0.000 | 0.000 | 0.001 | dB | E (100 samples) |
+| fc code | 15.9 | 1.1 | 13 | 19 | | E (100 samples) |
+| q code | 10.3 | 1.0 | 8 | 13 | | E (100 samples) |
+| highest cutoff, fc code 31 | 429.7 | 13.9 | 398.3 | 467.4 | MHz | E (100 samples) |
+| power | 4.22 | 0.07 | 4.06 | 4.40 | mW | E (100 samples) |
+
+The DC gain is the figure closest to its limit under mismatch, because no code trims it. One sample in 100 read +0.97 dB against the +1 dB bound. The 400 MHz reach holds at the typical corner (429.6 MHz) but not in every sample, since one sample reached only 398.3 MHz. The ten-sample spreads at ss_cold and ff_hot are in [the corners note](corners.md).
 
 ## Typical curves
 
@@ -134,6 +151,6 @@ A Verilog-A model of gain, cutoff, noise and HD3, compiled with OpenVAF, is desc
 - HD3 is simulated at 150 mVpp and 50 MHz on transistors at each corner, and at two more points at tt. The amplitude and frequency curves come from the model, whose HD3 reads low.
 - Input common mode is checked at vcm and 50 mV either side, for HD3 only.
 - Noise is from `.noise` on transistors and includes no supply or substrate noise from outside the macro. Noise on vf and vq reaches the differential output only through mismatch, and `.noise` runs on the nominal circuit.
-- Mismatch is ten samples per corner in CI and 100 at tt outside CI. No sample missed a row.
+- Mismatch is ten samples per corner in CI and 100 at tt outside CI. No sample missed a row, and the spread at ss_cold and ff_hot rests on ten samples only.
 - Power-supply rejection, input impedance, output impedance, settling from large steps and the response to a code change while enabled are not characterised.
 - Ageing, ESD and latch-up are outside this macro, which has no pads.

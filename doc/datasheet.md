@@ -37,7 +37,7 @@ Minimum, typical and maximum are over the three sign-off corners: tt (tt, 1.80 V
 - E: the macro with its drawn and extracted ladder, the rest on its schematic netlists with estimated wire loads, in the CI run of `.ci/run` on a fresh clone at commit 75b71c8 (2026-12-22, `signoff run signoff/hogpass.toml`).
 - M: the Verilog-A model, characterised in the same session (`signoff sim signoff/hogpass.toml model --corner tt,ss_cold,ff_hot --samples 0` at commit 3f58c9d).
 - E (100 samples): the same netlists in 100 mismatch samples at tt, from `make mismatch` started at commit 5e842e1 (see [the mismatch record](mismatch.md)).
-- R: the long records (`make records` at tt, see [the records](records.md)), model curves with transistor points.
+- R: the long records, `make records` at commit 74abe15 at tt (see [the records](records.md)). These are model curves with transistor points from the same run.
 
 All filter figures are at the codes that the trim chose at that corner, which were fc 16, 21, 10 and q 10, 12, 14 at tt, ss_cold and ff_hot.
 
@@ -46,14 +46,16 @@ All filter figures are at the codes that the trim chose at that corner, which we
 | cutoff (-3 dB from the DC gain) | trimmed codes | 247.7 | 251.6 | 253.5 | MHz | E |
 | cutoff over the supply | codes trimmed at 1.80, 1.71 or 1.89 V, then vdd 1.71 to 1.89 V | 246.8 | | 255.3 | MHz | E |
 | cutoff drift over the supply | as above | | 0.30 | 0.70 | % | E |
-| cutoff range by fc code | trimmed q code, fc 0 to 31, tt | 145.0 | | 429.6 | MHz | E (records run) |
-| cutoff step per fc code | | 3.2 | | 4.3 | % | E |
+| cutoff range by fc code | trimmed q code, fc 0 to 31, tt | 145.0 | | 429.6 | MHz | R (transistor points) |
+| cutoff step per fc code | trimmed q code, tt | 3.15 | 3.53 | 3.76 | % | R |
 | DC gain | | -0.38 | +0.02 | +0.18 | dB | E |
 | passband peaking above DC gain | up to 0.8 fc | | 0.00 | 0.00 | dB | E |
 | output noise, differential | 100 kHz to 500 MHz | 329 | 361 | 412 | uVrms | E |
-| output noise density | 1 MHz, tt | | see plot | | nV/rtHz | R |
+| output noise density | 10 MHz, tt | | 17.4 | | nV/rtHz | R |
 | HD3 | 150 mVpp at 50 MHz, worst of input CM at vcm and vcm +- 50 mV | -41.6 | -40.4 | -37.5 | dBc | E |
-| HD3 | as above, input CM at vcm | | -43.1 | | dBc | E (model run) |
+| HD3 | as above, input CM at vcm | | -43.1 | | dBc | R |
+| HD3 | 300 mVpp at 50 MHz, input CM at vcm | | -31.4 | | dBc | R |
+| HD3 | 150 mVpp at 100 MHz, input CM at vcm | | -43.6 | | dBc | R |
 | rejection of a 1 GHz tone against a 50 MHz tone | equal input levels, from enable | 38.8 | 39.4 | 40.1 | dB | E |
 | supply power | trimmed codes, tt | | 4.24 | | mW | E |
 | power-down current | en low | 0.0006 | 0.0045 | 0.60 | uA | E |
@@ -102,7 +104,7 @@ Differential output noise density at the trimmed codes at tt, referred to the dr
 
 ![HD3 against amplitude and tone](hd3.png)
 
-Third harmonic at the output against input amplitude at 50 MHz and against tone frequency at 150 mVpp (R). The model reads 6 to 18 dB lower than the transistors, so use the transistor points. [The model note](model.md) gives the reasons.
+Third harmonic at the output against input amplitude at 50 MHz and against tone frequency at 150 mVpp (R). The model's curves have the transistors' slope, 12 dB for each doubling of amplitude and nearly flat with frequency, but read 6.7 to 7.5 dB lower at the three transistor points, so use the transistor points. [The model note](model.md) gives the reasons.
 
 ![Wake-up](wake.png)
 
@@ -124,13 +126,26 @@ Each step of the cutoff string is 3.5 % of the resistance above it, so each fc c
 
 ### Cutoff code table
 
-Cutoff at each fc code, at the trimmed q code at tt (R). The transistor column is filled where the trim or the window check simulated that code.
+Cutoff at every fourth fc code and at the codes that the trim simulated, at the trimmed q code 10 at tt (R). The model reads 0.5 to 1.5 % below the transistors over the whole window. [The records](records.md) give every code. At the other corners the window moves with the process, and the trim chose fc codes 21 (ss_cold) and 10 (ff_hot).
 
-See [the records](records.md) for the whole table, with vf at each code.
+| fc code | vf (V) | model (MHz) | transistors (MHz) |
+|---|---|---|---|
+| 0 | 1.025 | 144.3 | 145.0 |
+| 4 | 1.056 | 164.0 | |
+| 8 | 1.092 | 187.9 | |
+| 12 | 1.134 | 215.9 | |
+| 14 | 1.158 | 231.8 | 233.8 |
+| 15 | 1.170 | 240.4 | 242.4 |
+| 16 | 1.182 | 249.2 | 251.6 |
+| 17 | 1.196 | 258.2 | 260.6 |
+| 19 | 1.223 | 277.4 | 280.4 |
+| 23 | 1.285 | 320.3 | 323.9 |
+| 27 | 1.356 | 368.5 | |
+| 31 | 1.439 | 423.3 | 429.6 |
 
 ### Q code
 
-A higher q code raises vq, strengthens the negative-resistance inverters and lowers the node losses, so the response peaks more. At the trimmed fc code, a q code a few steps above the trimmed one adds peaking, and a few steps below rounds the knee. The trim picks the code of least deviation, which was 10, 12 and 14 at tt, ss_cold and ff_hot.
+A higher q code raises vq, strengthens the negative-resistance inverters and lowers the node losses. The DC gain rises with it (+5.1 dB at q code 24 at tt in the model) and the response departs from the Butterworth shape, while a lower code rounds the knee. At tt, at fc code 16, the largest deviation from the prototype up to the cutoff is 0.27 dB at q code 0, 0.03 dB at the trimmed code 10, 0.94 dB at code 20 and 4.99 dB at code 31 on transistors (R). The model follows within 0.09 dB at every simulated code. The trim chose q codes 10, 12 and 14 at tt, ss_cold and ff_hot.
 
 ## Power-down and wake-up
 
@@ -142,7 +157,7 @@ The cutoff string hangs from vf, the string's sink and every bias mirror are cas
 
 ## Behavioural model
 
-A Verilog-A model of gain, cutoff, noise and HD3, compiled with OpenVAF, is described in [the model note](model.md). Its cutoff agrees with the transistors within 1.6 % and its output noise within 1 % at every corner. Its HD3 does not agree and is not a design figure.
+A Verilog-A model of gain, cutoff, noise and HD3, compiled with OpenVAF, is described in [the model note](model.md). Its cutoff agrees with the transistors within 1.6 % at every corner and within 1.5 % over the whole fc window at tt, its deviation from the prototype within 0.09 dB over the q window, and its output noise within 1 %. Its HD3 reads about 7 dB low and is not a design figure.
 
 ## Not characterised
 

@@ -25,7 +25,7 @@ The [datasheet](doc/datasheet.md) is the user guide: pins, operating conditions,
 
 ## Results
 
-Every figure below comes from the extracted ladder with the rest of the macro on its schematic netlists (estimated wire loads), in the CI run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-22 at commit 75b71c8 (`signoff run signoff/hogpass.toml`, whose per-corner values are in `build/signoff/hogpass/spec/values.csv` after any run). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The supply, common-mode loop gain and code margin rows and the mismatch rows at ss_cold and ff_hot are the project's own; peaking under mismatch at tt and the stretch row are the specification's.
+Every figure below comes from the extracted ladder with the rest of the macro on its schematic netlists (estimated wire loads), in the CI run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-22 at commit 7a11cbb (`signoff run signoff/hogpass.toml`, whose per-corner values are in `build/signoff/hogpass/spec/values.csv` after any run). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The supply, common-mode loop gain and code margin rows and the mismatch rows at ss_cold and ff_hot are the project's own; peaking under mismatch at tt and the stretch row are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -52,13 +52,15 @@ Every figure below comes from the extracted ladder with the rest of the macro on
 | fc code margin, 10 mismatch samples, least | at least 3 | 13 | 8 | 9 | met |
 | q code margin, 10 mismatch samples, least | at least 3 | 9 | 11 | 13 | met |
 | highest cutoff by code, stretch (MHz) | at least 400 at tt | 430 |  |  | met, stretch |
-| model cutoff against transistors (%) | at most 3 | 0.97 | 0.35 | 1.60 | met (model testbench run, see below) |
+| model cutoff against transistors (%) | at most 3 | 0.97 | 0.35 | 1.60 | met, model |
 
 The drawn ladder alone (`signoff run signoff/hogpass_core.toml`, same run) passes DRC in KLayout and Magic and LVS, and its integrators' common-mode gain, open loop at the ends of the cutoff and Q windows, is 0.70, 0.71 and 0.67 at tt, ss_cold and ff_hot against 0.8. Its node totals are 631, 1107 and 556 fF a side at tt. The crossings of the specification's ranges and the mismatch samples are recorded in [the corners note](doc/corners.md).
 
 ![Trimmed response at the three corners against the LC prototype](doc/response.png)
 
-The plot is made by `make plots` (the tune testbench at each corner, then `hogpass.plot`). What is still open is listed in `signoff/pending`, which CI prints.
+The plot is made by `make plots` (the tune testbench at each corner, then `hogpass.plot`).
+
+In the same run `signoff/hogpass_core.toml` read SIGNOFF PASS, with both of its planted faults caught by LVS. `signoff/hogpass.toml` read SIGNOFF OPEN: all 25 rows were met, and two of its three planted faults were caught (the buffer's uncrossed cross pair by dc_gain, and node 2 of the model given node 1's capacitance by model_cutoff). The third, the node load's uncrossed c pair, no longer reaches the macro's transistor testbenches since they simulate the extracted ladder, and it stays as a listed miss in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -100,7 +102,7 @@ Other targets:
 
 While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`, and match the drawn ladder in seconds with `signoff extract signoff/hogpass_core.toml ladder`.
 
-CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. On a fresh clone with an empty HOME it took 1137 s on 8 cores (2026-12-22, commit 75b71c8), most of it in the macro's sign-off, whose longest testbenches are the mismatch samples of the trim.
+CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. On a fresh clone with an empty HOME it took 1882 s on 8 cores (2026-12-22, commit 7a11cbb), most of it in the macro's sign-off, whose longest testbenches are the mismatch samples of the trim and the model testbench, which the planted model fault runs again at every corner. That is just over the half hour that CI aims at.
 
 ## Layout of the repository
 

@@ -46,16 +46,16 @@ All filter figures are at the codes that the trim chose at that corner, which we
 | cutoff (-3 dB from the DC gain) | trimmed codes | 247.7 | 251.6 | 253.5 | MHz | E |
 | cutoff over the supply | codes trimmed at 1.80, 1.71 or 1.89 V, then vdd 1.71 to 1.89 V | 246.8 | | 255.3 | MHz | E |
 | cutoff drift over the supply | as above | | 0.30 | 0.70 | % | E |
-| cutoff range by fc code | trimmed q code, fc 0 to 31, tt | 145.0 | | 429.6 | MHz | R (transistor points) |
-| cutoff step per fc code | trimmed q code, tt | 3.15 | 3.53 | 3.76 | % | R |
+| cutoff range by fc code | trimmed q code, fc 0 to 31, tt | 145.0 | | 429.6 | MHz | R (transistors) |
+| cutoff step per fc code | trimmed q code, tt | 3.15 | 3.53 | 3.76 | % | R (model) |
 | DC gain | | -0.38 | +0.02 | +0.18 | dB | E |
 | passband peaking above DC gain | up to 0.8 fc | | 0.00 | 0.00 | dB | E |
 | output noise, differential | 100 kHz to 500 MHz | 329 | 361 | 412 | uVrms | E |
-| output noise density | 10 MHz, tt | | 17.4 | | nV/rtHz | R |
+| output noise density | 10 MHz, tt | | 17.4 | | nV/rtHz | R (transistors) |
 | HD3 | 150 mVpp at 50 MHz, worst of input CM at vcm and vcm +- 50 mV | -41.6 | -40.4 | -37.5 | dBc | E |
-| HD3 | as above, input CM at vcm | | -43.1 | | dBc | R |
-| HD3 | 300 mVpp at 50 MHz, input CM at vcm | | -31.4 | | dBc | R |
-| HD3 | 150 mVpp at 100 MHz, input CM at vcm | | -43.6 | | dBc | R |
+| HD3 | as above, input CM at vcm | | -43.1 | | dBc |R (transistors) |
+| HD3 | 300 mVpp at 50 MHz, input CM at vcm | | -31.4 | | dBc |R (transistors) |
+| HD3 | 150 mVpp at 100 MHz, input CM at vcm | | -43.6 | | dBc |R (transistors) |
 | rejection of a 1 GHz tone against a 50 MHz tone | equal input levels, from enable | 38.8 | 39.4 | 40.1 | dB | E |
 | supply power | trimmed codes, tt | | 4.24 | | mW | E |
 | power-down current | en low | 0.0006 | 0.0045 | 0.60 | uA | E |
@@ -122,7 +122,7 @@ The cutoff is trimmed once per chip, at any supply within the range, because the
 2. At that fc code, measure the deviation from the Butterworth prototype up to the cutoff at every fourth q code and walk down from each dip to the code of least deviation.
 3. Repeat both searches at the other's choice until neither moves. Where they hand the codes back and forth, keep the pair whose cutoff is nearest 250 MHz.
 
-Each step of the cutoff string is 3.5 % of the resistance above it, so each fc code moves the cutoff by 3.2 to 4.3 %, and the nearest code is within about 2 % of 250 MHz. The trimmed codes sat at least 8 codes from either end of the fc window and 9 from either end of the q window in every mismatch sample of CI.
+Each step of the cutoff string is 3.5 % of the resistance above it, so each fc code moves the cutoff by 3.15 to 3.76 % at tt (R) and by up to 4.3 % at ss_cold ([the cutoff supply note](supply.md)), and the nearest code is within about 2 % of 250 MHz. The trimmed codes sat at least 8 codes from either end of the fc window and 9 from either end of the q window in every mismatch sample of CI.
 
 ### Cutoff code table
 

@@ -148,6 +148,17 @@ class Macro:
         return self.points[key]
 
 
+DENSE_POINTS = 201
+
+
+def dense_peaking(sweep, f, h, cutoff):
+    """Peaking up to exactly 0.8 fc, on a dense sweep from 0.5 fc to fc merged into the response f, h."""
+    dense_f, dense_h = sweep(f"ac lin {DENSE_POINTS} {0.5 * cutoff:.6g} {cutoff:.6g}")
+    merged_f, index = np.unique(np.concatenate([f, dense_f]), return_index=True)
+    merged_h = np.concatenate([h, dense_h])[index]
+    return measure.peaking_db(merged_f, merged_h, cutoff)
+
+
 NOISE_COMMAND = "noise v(outp,outn) vinp dec 40 1e5 6e8"
 NOISE_BAND_HZ = (100e3, 500e6)
 

@@ -119,9 +119,11 @@ def number(value, digits=1):
 def write_summary(records, path, run, command):
     tuning, q, noise = records["records_tuning.txt"], records["records_q.txt"], records["records_noise.txt"]
     amplitude, frequency = records["records_hd3_amplitude.txt"], records["records_hd3_frequency.txt"]
-    band = (noise["frequency"] >= 1e5) & (noise["frequency"] <= 5e8)
-    totals = {name: measure.integrated_noise_v(noise["frequency"], noise[name], 1e5, 5e8) * 1e6
-              for name in ("model_density", "transistor_density")} if np.count_nonzero(band) > 1 else {}
+    try:
+        totals = {name: measure.integrated_noise_v(noise["frequency"], noise[name], 1e5, 5e8) * 1e6
+                  for name in ("model_density", "transistor_density")}
+    except measure.MeasureError as error:
+        raise SystemExit(f"noise record: {error}") from None
     text = [
         "# Long records",
         "",
@@ -158,8 +160,8 @@ def write_summary(records, path, run, command):
         "",
         "## Noise",
         "",
-        f"Integrated from 100 kHz to 500 MHz: model {totals.get('model_density', float('nan')):.1f} uV rms, "
-        f"transistors {totals.get('transistor_density', float('nan')):.1f} uV rms.",
+        f"Integrated from 100 kHz to 500 MHz: model {totals['model_density']:.1f} uV rms, "
+        f"transistors {totals['transistor_density']:.1f} uV rms.",
         "",
     ]
     Path(path).write_text("\n".join(text))

@@ -474,3 +474,23 @@ def test_white_and_flicker_reject_garbled_input():
         measure.white_and_flicker(NOISE_F, np.zeros_like(NOISE_F))
     with pytest.raises(MeasureError):
         measure.white_and_flicker(NOISE_F[::-1], np.ones_like(NOISE_F))
+
+
+# dense peaking
+
+def test_dense_peaking_finds_a_peak_between_coarse_points():
+    # a Q of 1 peaks by 1.25 dB at 0.707 fc; a coarse record with points only at 0.5 and 1.0 fc
+    # sees none of it, and the dense sweep must find it
+    from hogpass import bench
+    corner = 250e6
+    coarse = np.array([1e6, 0.5 * 250e6, 250e6, 1e9])
+    seen = []
+
+    def sweep(command):
+        seen.append(command)
+        dense = np.linspace(0.5 * 250e6, 250e6, bench.DENSE_POINTS)
+        return dense, second_order(dense, corner, 1.0)
+
+    peaking = bench.dense_peaking(sweep, coarse, second_order(coarse, corner, 1.0), 250e6)
+    assert seen == [f"ac lin {bench.DENSE_POINTS} 1.25e+08 2.5e+08"]
+    assert peaking == pytest.approx(20 * np.log10(1 / np.sqrt(1 - 0.25)), abs=0.01)

@@ -47,7 +47,8 @@ def run():
         macro.set_codes(fc_code, q_code)
         macro.session.run("op")
         supplies[(fc_code, q_code)] = tuple(float(macro.session.vector(name).real[0]) for name in ("xdut.vf", "xdut.vq"))
-    vcm = float(macro.session.vector("vcm").real[0])
+        if (fc_code, q_code) == (fc_trim, q_trim):
+            vcm = float(macro.session.vector("vcm").real[0])
 
     # blocks at each pair of supplies
     path = bench.folder() / "records_blocks.sp"
@@ -62,13 +63,11 @@ def run():
         fit.set(parameters[pair])
         f, h = fit.response()
         cutoff = measure.cutoff_hz(f, h)
-        dense_f, dense_h = fit.response(f"ac lin 201 {0.5 * cutoff:.6g} {cutoff:.6g}")
-        merged_f, index = np.unique(np.concatenate([f, dense_f]), return_index=True)
-        merged_h = np.concatenate([h, dense_h])[index]
-        responses[pair] = (f, h, cutoff, measure.deviation_db(f, h, cutoff), measure.peaking_db(merged_f, merged_h, cutoff))
+        responses[pair] = (f, h, cutoff, measure.deviation_db(f, h, cutoff),
+                           bench.dense_peaking(fit.response, f, h, cutoff))
 
-    def transistor(pair, index):
-        return getattr(visited[pair], index) if pair in visited else np.nan
+    def transistor(pair, name):
+        return getattr(visited[pair], name) if pair in visited else np.nan
 
     codes = np.arange(bench.TOP_CODE + 1)
     tuning = [(code, q_trim) for code in codes]

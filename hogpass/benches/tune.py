@@ -4,8 +4,6 @@ import numpy as np
 
 from hogpass import bench, measure
 
-DENSE_POINTS = 201
-
 
 def run():
     macro = bench.open_macro("tune")
@@ -22,12 +20,9 @@ def run():
         "q_margin": point.q_margin,
     }
 
-    # peaking up to exactly 0.8 fc, on a dense sweep merged into the trimmed response
+    # peaking up to exactly 0.8 fc
     macro.set_codes(point.fc_code, point.q_code)
-    dense_f, dense_h = macro.sweep(f"ac lin {DENSE_POINTS} {0.5 * point.cutoff:.6g} {point.cutoff:.6g}")
-    f, index = np.unique(np.concatenate([point.f, dense_f]), return_index=True)
-    h = np.concatenate([point.h, dense_h])[index]
-    figures["peaking_db"] = measure.peaking_db(f, h, point.cutoff)
+    figures["peaking_db"] = bench.dense_peaking(macro.sweep, point.f, point.h, point.cutoff)
     bench.progress(f"peaking {figures['peaking_db']:.3f} dB up to {0.8 * point.cutoff / 1e6:.1f} MHz")
 
     # keep the trimmed response for plots

@@ -25,7 +25,7 @@ The [datasheet](doc/datasheet.md) is the user guide: pins, operating conditions,
 
 ## Results
 
-Every figure below comes from the extracted ladder with the rest of the macro on its schematic netlists (estimated wire loads), in the CI run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-22 at commit 7a11cbb (`signoff run signoff/hogpass.toml`, whose per-corner values are in `build/signoff/hogpass/spec/values.csv` after any run). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The supply, common-mode loop gain and code margin rows and the mismatch rows at ss_cold and ff_hot are the project's own; peaking under mismatch at tt and the stretch row are the specification's.
+Every figure below comes from the extracted ladder with the rest of the macro on its schematic netlists (estimated wire loads), in the CI run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-22 at commit 48a80af (`signoff run signoff/hogpass.toml`, whose per-corner values are in `build/signoff/hogpass/spec/values.csv` after any run). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The supply, common-mode loop gain and code margin rows and the mismatch rows at ss_cold and ff_hot are the project's own; peaking under mismatch at tt and the stretch row are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ Other targets:
 
 While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`, and match the drawn ladder in seconds with `signoff extract signoff/hogpass_core.toml ladder`.
 
-CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. On a fresh clone with an empty HOME it took 1882 s on 8 cores (2026-12-22, commit 7a11cbb), most of it in the macro's sign-off, whose longest testbenches are the mismatch samples of the trim and the model testbench, which the planted model fault runs again at every corner. That is just over the half hour that CI aims at.
+CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. On a fresh clone with an empty HOME it took 1697 s on 8 cores (2026-12-22, commit 48a80af), most of it in the macro's sign-off, whose longest testbenches are the mismatch samples of the trim and the model testbench, which the planted model fault runs again at every corner. The same script took 1882 s at commit 7a11cbb on the same machine, so the time varies by a few minutes from run to run.
 
 ## Layout of the repository
 

@@ -39,7 +39,7 @@ The `model` testbench does all of it in one ngspice session per corner, and read
 
 ## Agreement
 
-From the model testbench in the CI run of `.ci/run` on a fresh clone at commit 7a11cbb (2026-12-22). `signoff sim signoff/hogpass.toml model --corner tt,ss_cold,ff_hot --samples 0` at commit 3f58c9d printed the same figures.
+From the model testbench in the CI run of `.ci/run` on a fresh clone at commit 48a80af (2026-12-22), which printed the same figures as the run at 7a11cbb. `signoff sim signoff/hogpass.toml model --corner tt,ss_cold,ff_hot --samples 0` at commit 3f58c9d printed the same figures.
 
 | Figure | tt transistors | tt model | ss_cold transistors | ss_cold model | ff_hot transistors | ff_hot model |
 |---|---|---|---|---|---|---|

@@ -90,3 +90,33 @@ def test_record_fails_when_missing_or_garbled(tmp_path):
     (tmp_path / "s.txt").write_text("a b\n1 2\n3\n")
     with pytest.raises(SystemExit):
         records.read(tmp_path, "s.txt")
+
+
+def hd3_sweep(points):
+    return {name: np.array([point[index] for point in points], dtype=float)
+            for index, name in enumerate(("mvpp", "mhz", "model_hd3_dbc", "transistor_hd3_dbc"))}
+
+
+def flat_noise(model_density, transistor_density):
+    f = np.logspace(5, np.log10(6e8), 200)
+    return {"frequency": f, "model_density": np.full_like(f, model_density),
+            "transistor_density": np.full_like(f, transistor_density)}
+
+
+def test_agreement_lists_noise_then_each_transistor_point_once():
+    amplitude = hd3_sweep([(50, 50, -70.0, np.nan), (150, 50, -50.6, -43.1), (300, 50, -38.0, -31.4)])
+    frequency = hd3_sweep([(150, 10, -60.0, np.nan), (150, 50, -50.6, -43.1), (150, 100, -52.0, -43.6)])
+    rows = records.agreement(flat_noise(16e-9, 17e-9), amplitude, frequency)
+    labels = [row[0] for row in rows]
+    assert labels == ["output noise, 100 kHz to 500 MHz (uVrms)", "HD3, 150 mVpp at 50 MHz (dBc)",
+                      "HD3, 300 mVpp at 50 MHz (dBc)", "HD3, 150 mVpp at 100 MHz (dBc)"]
+    band = math.sqrt(5e8 - 1e5)
+    assert rows[0][1] == pytest.approx(16e-9 * band * 1e6, rel=1e-3)
+    assert rows[0][2] == pytest.approx(17e-9 * band * 1e6, rel=1e-3)
+    assert rows[2][1:] == (-38.0, -31.4)
+
+
+def test_agreement_fails_without_transistor_points():
+    sweep = hd3_sweep([(150, 50, -50.6, np.nan), (300, 50, -38.0, np.nan)])
+    with pytest.raises(SystemExit):
+        records.agreement(flat_noise(16e-9, 17e-9), sweep, sweep)

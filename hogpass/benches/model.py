@@ -1,40 +1,28 @@
 """Verilog-A model against the transistors at the trimmed codes."""
 
 from hogpass import bench, measure, model
-from hogpass.benches import hd3
 
 
 def run():
-    # transistor figures at the trimmed codes
-    macro = bench.open_macro(
-        "model",
-        input_p=f"dc 0 ac 0.5 sin(0 {hd3.PEAK_V} {hd3.TONE_HZ:g})",
-        input_n=f"dc 0 ac -0.5 sin(0 {-hd3.PEAK_V} {hd3.TONE_HZ:g})")
+    # trim the transistors
+    macro = bench.open_macro("model")
     point = bench.trim(macro)
     macro.set_codes(point.fc_code, point.q_code)
-    _, _, noise = bench.output_noise(macro.session)
-    distortion, _ = bench.third_harmonic(macro.session, hd3.TONE_HZ, hd3.PERIODS)
     macro.session.run("op")
     vf, vq, vcm = (float(macro.session.vector(name).real[0]) for name in ("xdut.vf", "xdut.vq", "vcm"))
-    transistors = {"cutoff_mhz": point.cutoff / 1e6, "dc_gain_db": measure.dc_gain_db(point.f, point.h),
-                   "noise_uv": noise * 1e6, "hd3_dbc": distortion}
+    transistors = {"cutoff_mhz": point.cutoff / 1e6, "dc_gain_db": measure.dc_gain_db(point.f, point.h)}
 
-    # blocks at the regulated supplies of those codes
+    # characterise the blocks at the regulated supplies of those codes
     path = bench.folder() / "model_blocks.sp"
     path.write_text(model.blocks_deck())
     macro.session.load(path)
     parameters = model.characterise(macro.session, vf, vq)
     (bench.folder() / "model_parameters.txt").write_text(parameters.card() + "\n")
 
-    # the model in the same testbench
-    fit = model.Model(macro.session, parameters, vcm,
-                      input_p=f"dc 0 ac 0.5 sin(0 {hd3.PEAK_V} {hd3.TONE_HZ:g})",
-                      input_n=f"dc 0 ac -0.5 sin(0 {-hd3.PEAK_V} {hd3.TONE_HZ:g})")
+    # run the model in the same testbench
+    fit = model.Model(macro.session, parameters, vcm)
     f, h = fit.response()
-    _, _, model_noise = bench.output_noise(macro.session)
-    model_distortion, _ = bench.third_harmonic(macro.session, hd3.TONE_HZ, hd3.PERIODS)
-    modelled = {"cutoff_mhz": measure.cutoff_hz(f, h) / 1e6, "dc_gain_db": measure.dc_gain_db(f, h),
-                "noise_uv": model_noise * 1e6, "hd3_dbc": model_distortion}
+    modelled = {"cutoff_mhz": measure.cutoff_hz(f, h) / 1e6, "dc_gain_db": measure.dc_gain_db(f, h)}
     for name in transistors:
         bench.progress(f"{name}: transistors {transistors[name]:.4g}, model {modelled[name]:.4g}")
 

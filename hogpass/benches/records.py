@@ -8,6 +8,7 @@ from hogpass.benches import hd3
 AMPLITUDES_MVPP = (50, 100, 150, 200, 250, 300, 350, 400)
 TONES_MHZ = (10, 20, 30, 40, 50, 60, 70, 80, 90, 100, 110, 120, 130, 140, 150)
 TRANSISTOR_TONES = ((150, 50), (300, 50), (150, 100))
+STANDARD_TONE = (150, 50)
 
 
 def sine(peak, tone_hz, sign=1):
@@ -94,6 +95,7 @@ def run():
     # model third harmonic against amplitude and tone
     sweeps = {"amplitude": [(mvpp, hd3.TONE_HZ / 1e6) for mvpp in AMPLITUDES_MVPP],
               "frequency": [(2e3 * 2 * hd3.PEAK_V, mhz) for mhz in TONES_MHZ]}
+    model_hd3 = {}
     for name, settings in sweeps.items():
         rows = []
         for mvpp, mhz in settings:
@@ -101,6 +103,7 @@ def run():
             tone = model.Model(macro.session, parameters[(fc_trim, q_trim)], vcm, name=f"records_{name}",
                                input_p=sine(peak, mhz * 1e6), input_n=sine(peak, mhz * 1e6, -1))
             distortion, fundamental = bench.third_harmonic(tone.session, mhz * 1e6, hd3.PERIODS)
+            model_hd3[(round(mvpp), mhz)] = distortion
             rows.append((mvpp, mhz, distortion, transistor_hd3.get((round(mvpp), mhz), np.nan)))
             bench.progress(f"model: HD3 {distortion:.1f} dBc at {mvpp:g} mVpp, {mhz:g} MHz")
         save(f"records_hd3_{name}.txt", list(np.array(rows).T), "mvpp mhz model_hd3_dbc transistor_hd3_dbc")
@@ -110,6 +113,7 @@ def run():
         "model_fc_min_mhz": min(model_cutoffs) / 1e6, "model_fc_max_mhz": max(model_cutoffs) / 1e6,
         "fc_min_mhz": visited[(0, q_trim)].cutoff / 1e6, "fc_max_mhz": visited[(bench.TOP_CODE, q_trim)].cutoff / 1e6,
         "model_noise_uv": model_noise * 1e6, "noise_uv": noise * 1e6,
+        "model_hd3_dbc": model_hd3[STANDARD_TONE], "hd3_dbc": transistor_hd3[STANDARD_TONE],
         "fc_code": fc_trim, "q_code": q_trim,
     })
 

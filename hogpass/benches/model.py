@@ -27,7 +27,9 @@ def run():
         bench.progress(f"{name}: transistors {transistors[name]:.4g}, model {modelled[name]:.4g}")
 
     error = 100 * (modelled["cutoff_mhz"] - transistors["cutoff_mhz"]) / transistors["cutoff_mhz"]
-    figures = {"cutoff_error_pct": abs(error), "cutoff_error_signed_pct": error}
+    gain_error = modelled["dc_gain_db"] - transistors["dc_gain_db"]
+    figures = {"cutoff_error_pct": abs(error), "cutoff_error_signed_pct": error,
+               "dc_gain_error_db": abs(gain_error), "dc_gain_error_signed_db": gain_error}
     figures.update(transistors)
     figures.update({f"model_{name}": value for name, value in modelled.items()})
     figures.update(parameters.summary())

@@ -14,28 +14,39 @@ set mim_side  {1 6.06 2 9.43 3 7.71}
 set mim_count {1 2 2 4 3 2}
 
 # Tiles from the top: node, kind, nets (gm: inp inn outp outn; load: p n). Each gm tile is
-# one transconductor and each load tile the two node_load units that share a node.
+# one transconductor and each load tile the two node_load units that share a node. The half
+# listed first is drawn at the outer places of its rows and on the rails nearest them. The
+# tiles that carry a node take turns in listing its p or its n side first, in the orders
+# that give both sides of every node the same extracted wiring.
 set tiles {
     1 gm   {inn inp n1p n1n}
-    1 gm   {inn inp n1p n1n}
-    1 gm   {n1p n1n n1p n1n}
+    1 gm   {inp inn n1n n1p}
+    1 gm   {n1n n1p n1n n1p}
     1 gm   {n2p n2n n1p n1n}
+    1 load {n1n n1p}
     1 load {n1p n1n}
-    1 load {n1p n1n}
-    2 gm   {n1n n1p n2p n2n}
-    2 gm   {n3p n3n n2p n2n}
-    2 load {n2p n2n}
+    2 gm   {n1p n1n n2n n2p}
+    2 gm   {n3n n3p n2n n2p}
+    2 load {n2n n2p}
     3 gm   {n2n n2p n3p n3n}
-    3 gm   {n3p n3n n3p n3n}
+    3 gm   {n3n n3p n3n n3p}
     3 load {n3p n3n}
 }
 
-# Bus lines (met3, left to right); vss is last so the MIM bottom plates join it, and
-# node lines come first to keep node rails short
-set bus {inp inn n1p n1n n2p n2n n3p n3n vf vq vss}
+# Bus lines (met3, left to right). A vss shield stands on either side of each pair, so the
+# p and n lines of a node see the same neighbours, and the last shield takes the MIM bottom
+# plates. Both rails of a pair run out to the far line of the pair. The supply rails end
+# at the tiles, which their straps feed, so no rail end lies beside one line of a pair.
+set bus {inp inn vss_1 n1p n1n vss_2 n2p n2n vss_3 n3p n3n vss_4}
+set shields {vss_1 vss_2 vss_3 vss_4}
 set bus_x0 31.0
 set bus_pitch 1.6
 set line_w 0.5
+
+# Supply straps on metal 5 (x from and to, um), fed at the middle of the cell. vf and vss
+# lie left of the tiles' rails and reach each tile on a bar, vq lies over the load tiles'
+# vq rails.
+set straps {vf {-8.8 -1.4} vss {0.2 9.6} vq {11.2 16.6}}
 
 set rail_h 0.3
 set rail_pitch 0.9
@@ -56,7 +67,7 @@ proc generate {device args} {
 proc g {v} { return [expr {round($v * 200) / 200.0}] }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [g $x0] [g $y0] [g $x1] [g $y1]
+    box values [g [expr {min($x0, $x1)}]] [g [expr {min($y0, $y1)}]] [g [expr {max($x0, $x1)}]] [g [expr {max($y0, $y1)}]]
     paint $layer
 }
 
@@ -78,11 +89,106 @@ proc via {layer x y {s 0.26}} {
     }
 }
 
-# Leftmost connection of each rail, where the rail starts
-proc reach_rail {y x} {
-    global rail_left
-    set key [g $y]
-    if {![info exists rail_left($key)] || $x < $rail_left($key)} { set rail_left($key) $x }
+proc line_x {name} {
+    global bus bus_x0 bus_pitch
+    set index [lsearch -exact $bus $name]
+    if {$index < 0} { error "no bus line $name" }
+    return [expr {$bus_x0 + $index * $bus_pitch}]
+}
+
+# Rail sets: the nets in order from the devices outwards, one track each, and the bus line
+# of each signal net
+proc rail_set {name nets start dir lines} {
+    global rail_pitch rail_h sets landed
+    set ys {}
+    set y [expr {$start + $dir * $rail_h / 2}]
+    foreach net $nets {
+        lappend ys $y
+        set y [expr {$y + $dir * $rail_pitch}]
+    }
+    set sets($name) [dict create nets $nets ys $ys lines $lines]
+    foreach net $nets { set landed($name,$net) {} }
+}
+
+proc track {name net} {
+    global sets
+    set index [lsearch -exact [dict get $sets($name) nets] $net]
+    if {$index < 0} { error "net $net is not in rail set $name" }
+    return [lindex [dict get $sets($name) ys] $index]
+}
+
+# Record a contact onto a rail and return the rail's y
+proc land {name net x} {
+    global landed
+    lappend landed($name,$net) $x
+    return [track $name $net]
+}
+
+# Draw a rail set. The supply rail runs between the signal rails up to the bus, but stops
+# short of it. Both signal rails start at the first contact of either and run out to the
+# far line of their pair, so they are equal.
+proc draw_set {name} {
+    global sets landed rail_h bus_x0
+    set nets [dict get $sets($name) nets]
+    set lines [dict get $sets($name) lines]
+    set signals [list [lindex $nets 0] [lindex $nets end]]
+    set first [expr {[tcl::mathfunc::min {*}$landed($name,[lindex $signals 0]) {*}$landed($name,[lindex $signals 1])] - 0.3}]
+    set far [expr {max([line_x [dict get $lines [lindex $signals 0]]], [line_x [dict get $lines [lindex $signals 1]]]) + 0.3}]
+    set ends {}
+    foreach net $nets {
+        if {[llength $landed($name,$net)] == 0} { error "rail $net of $name has no contact" }
+        set y [track $name $net]
+        if {$net in $signals} {
+            rect metal2 $first [expr {$y - $rail_h / 2}] $far [expr {$y + $rail_h / 2}]
+            via m3contact [line_x [dict get $lines $net]] $y 0.4
+            lappend ends [list [dict get $lines $net] $y]
+        } else {
+            rect metal2 [expr {[tcl::mathfunc::min {*}$landed($name,$net)] - 0.3}] [expr {$y - $rail_h / 2}] \
+                [expr {$bus_x0 - 0.6}] [expr {$y + $rail_h / 2}]
+        }
+    }
+    return $ends
+}
+
+# Via stack from a supply rail up to its strap, the rail widened under it
+proc supply_stack {x0 x1 y} {
+    rect metal2 [expr {$x0 - 0.05}] [expr {$y - 0.45}] [expr {$x1 + 0.05}] [expr {$y + 0.45}]
+    rect m3contact $x0 [expr {$y - 0.4}] $x1 [expr {$y + 0.4}]
+    rect metal3 [expr {$x0 - 0.05}] [expr {$y - 0.65}] [expr {$x1 + 0.05}] [expr {$y + 0.65}]
+    rect via3 $x0 [expr {$y - 0.6}] $x1 [expr {$y + 0.6}]
+    rect metal4 [expr {$x0 - 0.05}] [expr {$y - 0.65}] [expr {$x1 + 0.05}] [expr {$y + 0.65}]
+    rect via4 $x0 [expr {$y - 0.6}] $x1 [expr {$y + 0.6}]
+}
+
+# Feed a supply rail from its strap: a pad at the rail's left end, where no other rail
+# runs, and a bar on metal 3 and 4 out to the strap
+proc feed {net left y} {
+    global straps stack_log
+    lassign [dict get $straps $net] s0 s1
+    set x0 [expr {$left - 2.0}]
+    set x1 [expr {$left + 0.1}]
+    rect metal2 $x0 [expr {$y - 1.5}] $x1 [expr {$y + 1.5}]
+    rect m3contact [expr {$x0 + 0.05}] [expr {$y - 1.4}] [expr {$x1 - 0.05}] [expr {$y + 1.4}]
+    rect via3 [expr {$x0 + 0.05}] [expr {$y - 1.4}] [expr {$x1 - 0.05}] [expr {$y + 1.4}]
+    set b0 [expr {min($x0, $s0 + 0.3)}]
+    foreach layer {metal3 metal4} { rect $layer $b0 [expr {$y - 1.5}] $x1 [expr {$y + 1.5}] }
+    set v0 [expr {max($b0, $s0 + 0.3)}]
+    set v1 [expr {min($x1, $s1 - 0.3)}]
+    if {$v1 - $v0 < 1.6} { error "$net bar at $y does not reach under its strap" }
+    rect via4 [expr {$v0 + 0.05}] [expr {$y - 1.4}] [expr {$v1 - 0.05}] [expr {$y + 1.4}]
+    lappend stack_log [list $net bar [expr {$x1 - $b0}] $y]
+}
+
+# Stack on a supply rail under its strap
+proc stack_on {name net} {
+    global landed straps stack_log
+    lassign [dict get $straps $net] s0 s1
+    set y [track $name $net]
+    set a [expr {max($s0 + 0.3, [tcl::mathfunc::min {*}$landed($name,$net)])}]
+    set b [expr {$s1 - 0.3}]
+    if {$b - $a < 1.6} { error "no room for a $net stack in $name" }
+    supply_stack $a $b $y
+    lappend stack_log [list $net stack [expr {$b - $a}] $y]
 }
 
 # Make one unit device and read its gate and pad positions
@@ -121,7 +227,7 @@ proc unit {type size fingers} {
 
 # Place a row of units with their diffusion edge at edge, straps out to the rails.
 # Each item is {unit gate drain source}; a dummy has gate "tap" and all else on its supply.
-proc row {type x0 edge items strip_rails gate_rails tap_y} {
+proc row {type x0 edge items strip_set gate_set tap_y} {
     global gap
     set x $x0
     set count [llength $items]
@@ -156,11 +262,10 @@ proc row {type x0 edge items strip_rails gate_rails tap_y} {
             set sx [expr {$cx + ($i - $nf / 2.0) * $pitch}]
             set is_source [expr {$left ? $i % 2 == 0 : ($nf - $i) % 2 == 0}]
             set net [expr {$is_source ? $source : $drain}]
-            set ry [dict get $strip_rails $net]
+            set ry [land $strip_set $net $sx]
             set end [expr {$ry + $dir * 0.16}]
             rect metal1 [expr {$sx - 0.115}] [expr {min($edge, $end)}] [expr {$sx + 0.115}] [expr {max($edge, $end)}]
             via m2contact $sx $ry
-            reach_rail $ry $sx
         }
 
         # gate pads joined, then out to the gate rail or the tap
@@ -170,10 +275,9 @@ proc row {type x0 edge items strip_rails gate_rails tap_y} {
         if {$gate eq "tap"} {
             set end [expr {$tap_y + $dir * -0.1}]
         } else {
-            set ry [dict get $gate_rails $gate]
+            set ry [land $gate_set $gate $cx]
             set end [expr {$ry - $dir * 0.16}]
             via m2contact $cx $ry
-            reach_rail $ry $cx
         }
         rect metal1 [expr {$cx - 0.13}] [expr {min($pad_lo, $end)}] [expr {$cx + 0.13}] [expr {max($pad_hi, $end)}]
         set x [expr {$x + [dict get $u width] + $gap}]
@@ -195,18 +299,6 @@ proc tap {type x0 x1 y} {
     rect metal1 [expr {$x0 + 0.05}] [expr {$y + 0.08}] [expr {$x1 - 0.05}] [expr {$y + 0.42}]
 }
 
-# Lay out rails in order from a start, one pitch apart
-proc rails {nets start dir} {
-    global rail_pitch rail_h
-    set result {}
-    set y [expr {$start + $dir * $rail_h / 2}]
-    foreach net $nets {
-        dict set result $net $y
-        set y [expr {$y + $dir * $rail_pitch}]
-    }
-    return $result
-}
-
 proc width_of {items} {
     global gap
     set total [expr {-$gap}]
@@ -226,7 +318,7 @@ proc pad_reach {items} {
 # One tile, from the bottom: ptap, nfet gate rails, nfet row, middle rails, pfet parts,
 # pfet gate rails, ntaps. A supply rail runs between each p and n pair of rails.
 proc tile {y0 nrow parts gates drains} {
-    global gap rail_pitch bus_x0 wires rail_left
+    global gap rail_pitch bus_x0 sets landed
     lassign $gates ip in
     lassign $drains op on
     set supplies {}
@@ -241,52 +333,57 @@ proc tile {y0 nrow parts gates drains} {
     set nx [expr {$x0 + 0.5 + ($inner - $n_width) / 2}]
     set px [expr {$x0 + 0.5 + ($inner - $p_width) / 2}]
 
-    set n_gates [rails [list $ip vss $in] [expr {$y0 + 0.42 + 3 * $rail_pitch}] -1]
+    # rail sets and the bus line each net goes to
+    set lines [dict create $ip $ip $in $in $op $op $on $on]
     set n_edge [expr {$y0 + 0.42 + $gap + 3 * $rail_pitch + [pad_reach $nrow]}]
-    set n_rails [rails [list $op vss $on] [expr {$n_edge + $gap}] 1]
     set p_nets [concat $op $supplies $on]
     set p_edge [expr {$n_edge + 2 * $gap + (3 + [llength $p_nets]) * $rail_pitch}]
-    set p_rails [rails $p_nets [expr {$p_edge - $gap}] -1]
     set reach 0
     foreach part $parts { set reach [expr {max($reach, [pad_reach [lindex $part 1]])}] }
-    set p_gates [rails [list $ip [lindex $supplies 0] $in] [expr {$p_edge + $reach + $gap}] 1]
     set ntap_y [expr {$p_edge + $reach + 3 * $rail_pitch}]
+    rail_set n_gates [list $ip vss $in] [expr {$y0 + 0.42 + 3 * $rail_pitch}] -1 $lines
+    rail_set n_rails [list $op vss $on] [expr {$n_edge + $gap}] 1 $lines
+    rail_set p_rails $p_nets [expr {$p_edge - $gap}] -1 $lines
+    rail_set p_gates [list $ip [lindex $supplies 0] $in] [expr {$p_edge + $reach + $gap}] 1 $lines
 
-    # nfet row on its ptap, strapped to the vss rails
-    tap p [expr {$nx - 0.9}] [expr {$nx + $n_width + 0.5}] $y0
-    row n $nx $n_edge $nrow $n_rails $n_gates [expr {$y0 + 0.3}]
-    set strap [expr {$nx - 0.45}]
-    set ry [dict get $n_rails vss]
-    rect metal1 [expr {$strap - 0.13}] [expr {$y0 + 0.2}] [expr {$strap + 0.13}] [expr {$ry + 0.16}]
-    via m2contact $strap $ry
-    via m2contact $strap [dict get $n_gates vss]
-    reach_rail $ry $strap
-    reach_rail [dict get $n_gates vss] $strap
+    # nfet row on its ptap, strapped to the vss rails at both ends
+    tap p [expr {$nx - 0.9}] [expr {$nx + $n_width + 0.9}] $y0
+    row n $nx $n_edge $nrow n_rails n_gates [expr {$y0 + 0.3}]
+    foreach strap [list [expr {$nx - 0.45}] [expr {$nx + $n_width + 0.45}]] {
+        set ry [land n_rails vss $strap]
+        rect metal1 [expr {$strap - 0.13}] [expr {$y0 + 0.2}] [expr {$strap + 0.13}] [expr {$ry + 0.16}]
+        via m2contact $strap $ry
+        via m2contact $strap [land n_gates vss $strap]
+    }
 
-    # pfet parts, each in its own nwell with its ntap strapped to its supply rail
+    # pfet parts, each in its own nwell with its ntap strapped to its supply rail at both ends
     set x $px
     foreach part $parts {
         lassign $part supply items
-        set px1 [row p $x $p_edge $items $p_rails $p_gates [expr {$ntap_y + 0.2}]]
+        set px1 [row p $x $p_edge $items p_rails p_gates [expr {$ntap_y + 0.2}]]
         tap n [expr {$x - 0.7}] [expr {$px1 + 0.7}] $ntap_y
         rect nwell [expr {$x - 0.9}] [expr {$p_edge - 0.4}] [expr {$px1 + 0.9}] [expr {$ntap_y + 0.7}]
-        set strap [expr {$x == $px ? $x - 0.45 : $px1 + 0.45}]
-        set ry [dict get $p_rails $supply]
-        rect metal1 [expr {$strap - 0.13}] [expr {$ry - 0.16}] [expr {$strap + 0.13}] [expr {$ntap_y + 0.3}]
-        via m2contact $strap $ry
-        reach_rail $ry $strap
-        if {[dict exists $p_gates $supply]} {
-            via m2contact $strap [dict get $p_gates $supply]
-            reach_rail [dict get $p_gates $supply] $strap
+        foreach strap [list [expr {$x - 0.45}] [expr {$px1 + 0.45}]] {
+            set ry [land p_rails $supply $strap]
+            rect metal1 [expr {$strap - 0.13}] [expr {$ry - 0.16}] [expr {$strap + 0.13}] [expr {$ntap_y + 0.3}]
+            via m2contact $strap $ry
+            if {$supply eq [lindex $supplies 0]} { via m2contact $strap [land p_gates $supply $strap] }
         }
         set x [expr {$px1 + 3.2}]
     }
 
-    # every rail runs to its bus line
-    foreach rail_set [list $n_gates $n_rails $p_rails $p_gates] {
-        dict for {net y} $rail_set { lappend wires [list $net [expr {$rail_left([g $y]) - 0.3}] $y] }
+    # rails out to the bus, and feeds from the straps
+    set ends {}
+    foreach name {n_gates n_rails p_rails p_gates} { set ends [concat $ends [draw_set $name]] }
+    feed vss [expr {[tcl::mathfunc::min {*}$landed(n_rails,vss)] - 0.3}] [track n_rails vss]
+    foreach supply $supplies {
+        if {$supply eq "vq"} {
+            stack_on p_rails vq
+        } else {
+            feed $supply [expr {[tcl::mathfunc::min {*}$landed(p_rails,$supply)] - 0.3}] [track p_rails $supply]
+        }
     }
-    return [expr {$ntap_y + 1.3}]
+    return [list [expr {$ntap_y + 1.3}] $ends]
 }
 
 # Devices
@@ -307,7 +404,8 @@ units microns
 select clear
 
 # Tiles, stacked upwards from node 3; each node's band is at least as tall as its MIM array
-set wires {}
+set ends {}
+set stack_log {}
 set y 0.0
 set bands {}
 set node_tiles {}
@@ -326,7 +424,7 @@ foreach node {3 2 1} {
             set ap [list $tc_p $ip $op vf]
             set bpp [list $tc_p $in $on vf]
             set parts [list [list vf [list $dp $ap $bpp $bpp $ap $dp]]]
-            set y [tile $y $nrow $parts [list $ip $in] [list $op $on]]
+            lassign [tile $y $nrow $parts [list $ip $in] [list $op $on]] y tile_ends
         } else {
             lassign $nets p n
             set dn [list $bn tap vss vss]
@@ -336,8 +434,9 @@ foreach node {3 2 1} {
             set dc [list $cpd tap vq vq]
             set bpart [list $db [list $bp $p $p vf] [list $bp $n $n vf] [list $bp $n $n vf] [list $bp $p $p vf] $db]
             set cpart [list $dc [list $cp $n $p vq] [list $cp $p $n vq] [list $cp $p $n vq] [list $cp $n $p vq] $dc]
-            set y [tile $y $nrow [list [list vf $bpart] [list vq $cpart]] [list $p $n] [list $p $n]]
+            lassign [tile $y $nrow [list [list vf $bpart] [list vq $cpart]] [list $p $n] [list $p $n]] y tile_ends
         }
+        set ends [concat $ends $tile_ends]
         set y [expr {$y + 0.6}]
     }
 
@@ -347,15 +446,13 @@ foreach node {3 2 1} {
     dict set bands $node [list $band_y0 $y]
     puts "node $node: band from $band_y0 to $y um"
 }
+set top [expr {$y - 0.6}]
 
-# Rails to the bus
+# Bus line spans from the rails
 set span {}
-foreach wire $wires {
-    lassign $wire net x y
-    set line [expr {$bus_x0 + [lsearch $bus $net] * $bus_pitch}]
-    rect metal2 $x [expr {$y - $rail_h / 2}] [expr {$line + 0.3}] [expr {$y + $rail_h / 2}]
-    via m3contact $line $y 0.4
-    dict lappend span $net $y
+foreach end $ends {
+    lassign $end name y
+    dict lappend span $name $y
 }
 
 # MIM units: matched p/n pairs, node 2 a common-centroid array
@@ -382,7 +479,7 @@ foreach node {1 2 3} {
         set c 0
         foreach half $pattern {
             set net n$node$half
-            set line [expr {$bus_x0 + [lsearch $bus $net] * $bus_pitch}]
+            set line [line_x $net]
             set ox [expr {$mim_x0 + $c * ($cell_w + 1.0) - $bx0}]
             set oy [expr {$band_y0 + 2.4 + $r * ($cell_h + 2.4) - $by0}]
             box values [g $ox] [g $oy] [g $ox] [g $oy]
@@ -406,20 +503,52 @@ foreach node {1 2 3} {
         incr r
     }
 
-    # bottom plates join the vss line
-    set vss_line [expr {$bus_x0 + [lsearch $bus vss] * $bus_pitch}]
+    # bottom plates join the last vss line
+    set vss_line [line_x vss_4]
     rect metal3 [expr {$vss_line - $line_w / 2}] $band_y0 [expr {$mim_right + 0.5}] [expr {$oy + $by1 + 0.5}]
-    dict lappend span vss $band_y0 [expr {$oy + $by1}]
 }
 
-# Bus lines, labelled at their top ends
-dict for {net ys} $span {
-    set line [expr {$bus_x0 + [lsearch $bus $net] * $bus_pitch}]
+# Bus lines, each pair over the span of both its lines; signals are labelled at their top ends
+foreach {first second} {inp inn n1p n1n n2p n2n n3p n3n} {
+    set ys [concat [dict get $span $first] [dict get $span $second]]
+    dict set span $first $ys
+    dict set span $second $ys
+}
+foreach name $shields { dict set span $name [list 0.5 [expr {$top - 0.5}]] }
+foreach name $bus {
+    set line [line_x $name]
+    set ys [dict get $span $name]
     set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
     set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
     rect metal3 [expr {$line - $line_w / 2}] $lo [expr {$line + $line_w / 2}] $hi
-    box values [g [expr {$line - $line_w / 2}]] [g [expr {$hi - 0.6}]] [g [expr {$line + $line_w / 2}]] [g $hi]
-    label $net c metal3
+    if {$name ni $shields} {
+        box values [g [expr {$line - $line_w / 2}]] [g [expr {$hi - 0.6}]] [g [expr {$line + $line_w / 2}]] [g $hi]
+        label $name c metal3
+    }
+}
+
+# Shields joined to the vss strap on metal 4 above the tiles
+set bar [expr {$top + 1.2}]
+lassign [dict get $straps vss] x0 x1
+rect metal4 [expr {$x0 + 0.1}] [expr {$bar - 0.7}] [expr {[line_x vss_4] + 0.3}] [expr {$bar + 0.7}]
+rect via4 [expr {$x0 + 0.3}] [expr {$bar - 0.6}] [expr {$x1 - 0.3}] [expr {$bar + 0.6}]
+foreach name $shields {
+    set line [line_x $name]
+    rect metal3 [expr {$line - $line_w / 2}] [expr {$top - 1.0}] [expr {$line + $line_w / 2}] [expr {$bar + 0.3}]
+    via via3 $line $bar 0.4
+}
+
+# Supply straps, with their ports at the middle of the cell
+set middle [expr {$top / 2}]
+dict for {name span} $straps {
+    lassign $span x0 x1
+    rect metal5 $x0 0 $x1 [expr {$name eq "vss" ? $bar + 0.8 : $top}]
+    box values [g $x0] [g [expr {$middle - 0.8}]] [g $x1] [g [expr {$middle + 0.8}]]
+    label $name c metal5
+}
+foreach entry $stack_log {
+    lassign $entry name kind length y
+    puts [format "%-5s %-3s %5.2f um long at y %6.2f, %6.2f um from the port" $kind $name $length $y [expr {abs($y - $middle)}]]
 }
 
 # Write the GDS and report Magic's own DRC count

@@ -55,6 +55,31 @@ def test_capacitance_sign_follows_the_current():
     assert all(value == pytest.approx(-100.0) for value in core.capacitances(FakeSession(vectors)).values())
 
 
+def test_capacitance_of_the_n_side():
+    omega = 2 * math.pi * core.CAP_HZ
+    vectors = {f"i(vdrive{k}n)": [-1j * omega * 300e-15 * 0.5] for k in (1, 2, 3)}
+    assert all(value == pytest.approx(300.0) for value in core.capacitances(FakeSession(vectors), "n").values())
+
+
+def test_balance_is_the_worst_relative_difference():
+    sides = {1: (600.0, 603.0), 2: (1100.0, 1100.0), 3: (500.0, 498.0)}
+    # node 1: 3 / 601.5, node 3: 2 / 499
+    assert core.balance(sides) == pytest.approx(100 * 3 / 601.5)
+
+
+def test_balance_does_not_depend_on_the_sign():
+    assert core.balance({1: (500.0, 505.0)}) == pytest.approx(core.balance({1: (505.0, 500.0)}))
+
+
+def test_balance_of_equal_sides_is_zero():
+    assert core.balance({1: (500.0, 500.0), 2: (1000.0, 1000.0)}) == 0.0
+
+
+def test_balance_fails_on_a_side_without_capacitance():
+    with pytest.raises(SimulationError):
+        core.balance({1: (500.0, 0.0)})
+
+
 def test_missing_vector_fails():
     with pytest.raises(SimulationError):
         core.capacitances(FakeSession({}))

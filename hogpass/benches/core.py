@@ -1,4 +1,4 @@
-"""Drawn ladder core: integrator common-mode gain and node capacitance."""
+"""Drawn ladder core: integrator common-mode gain, node capacitance and supply current."""
 
 import math
 import os
@@ -24,10 +24,14 @@ CAP_HZ = 100e6
 
 # The closed copy has its inputs and nodes tied together, so it sits at the level where a
 # node, its input and its neighbours agree, and every open-loop copy holds its other nodes
-# there. A differential drive on each node, its neighbours held, gives its capacitance.
+# there. Its supplies pass through sensing sources, so its currents are those of one ladder
+# at rest. A drive on each node, its neighbours held, gives its capacitance: both sides in
+# antiphase for the node total, then each side alone with the other held for the balance.
 STRUCTURES = """
 * operating level
-xclosed level level level level level level level level vf vq 0 ladder
+vsense_f vf vf_closed dc 0
+vsense_q vq vq_closed dc 0
+xclosed level level level level level level level level vf_closed vq_closed 0 ladder
 ehold hold 0 level 0 1
 """ + OPEN_LOOP + """
 * each node driven differentially, its neighbours held
@@ -63,14 +67,31 @@ def window(corner):
     return WINDOW[corner]
 
 
-def capacitances(session):
-    """Each node's capacitance a side, in fF, from its admittance at the last AC run's top frequency."""
+def capacitances(session, side="p"):
+    """Each node's capacitance seen from one side, in fF, from its admittance at the last AC run's top frequency."""
     omega = 2 * math.pi * CAP_HZ
     result = {}
     for node in (1, 2, 3):
-        current = -session.vector(f"i(vdrive{node}p)")[-1]
+        current = -session.vector(f"i(vdrive{node}{side})")[-1]
         result[node] = float(np.imag(current / 0.5) / omega * 1e15)
     return result
+
+
+def balance(sides):
+    """Worst relative difference between the p and n sides over the nodes, in percent."""
+    worst = 0.0
+    for node, (p, n) in sides.items():
+        if p <= 0 or n <= 0:
+            raise SimulationError(f"node {node} reads {p:.1f} fF on p and {n:.1f} fF on n")
+        worst = max(worst, 100 * abs(p - n) / ((p + n) / 2))
+    return worst
+
+
+def drive(session, p, n):
+    """Set the AC amplitude of the p and n drives of every node."""
+    for node in (1, 2, 3):
+        session.run(f"alter @vdrive{node}p[acmag]={p}")
+        session.run(f"alter @vdrive{node}n[acmag]={n}")
 
 
 def run():
@@ -84,16 +105,21 @@ def run():
 
     # every end of the two windows
     worst = {name: 0.0 for name in PATHS}
+    supply = {"vf": 0.0, "vq": 0.0}
     for (fc_code, q_code), (vf, vq) in zip(CODES, ends):
         session.run(f"alter vvf dc={vf}")
         session.run(f"alter vvq dc={vq}")
         session.run("op")
         level = float(np.real(session.vector("level")[0]))
+        current = {name: float(np.real(session.vector(f"i(vsense_{name[1]})")[0])) * 1e3 for name in supply}
+        for name, value in current.items():
+            supply[name] = max(supply[name], value)
         session.run("ac lin 1 1e3 1e3")
         point = gains(session)
         for name, value in point.items():
             worst[name] = measure.worst([worst[name], value], "max")
         bench.progress(f"fc code {fc_code:2d}, q code {q_code:2d} (vf {vf:.3f} V, vq {vq:.3f} V): level {level:.3f} V, "
+                       f"ladder draws {current['vf']:.3f} mA from vf and {current['vq']:.3f} mA from vq, "
                        + ", ".join(f"{name} {value:.3f}" for name, value in point.items()))
 
     # node capacitance at the middle of the windows
@@ -105,13 +131,32 @@ def run():
     node = capacitances(session)
     bench.progress(f"node capacitance a side at vf {vf:.3f} V, vq {vq:.3f} V: "
                    + ", ".join(f"node {k} {value:.1f} fF" for k, value in node.items()))
+
+    # each side alone, the other held
+    drive(session, 0.5, 0)
+    session.run(f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}")
+    p_side = capacitances(session, "p")
+    drive(session, 0, 0.5)
+    session.run(f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}")
+    n_side = capacitances(session, "n")
     session.close()
+    sides = {k: (p_side[k], n_side[k]) for k in node}
+    for k, (p, n) in sides.items():
+        bench.progress(f"node {k}: p side {p:.2f} fF, n side {n:.2f} fF, difference {n - p:+.2f} fF, "
+                       f"p to n {node[k] - p:.2f} fF")
 
     figures = {"cm_gain": measure.worst(worst.values(), "max")}
     figures.update({f"cm_gain_{name}": value for name, value in worst.items()})
     figures.update({f"node{k}_ff": value for k, value in node.items()})
     figures["node2_over_node1"] = node[2] / node[1]
     figures["node3_over_node1"] = node[3] / node[1]
+    for k, (p, n) in sides.items():
+        figures[f"node{k}p_ff"] = p
+        figures[f"node{k}n_ff"] = n
+        figures[f"node{k}_pn_ff"] = node[k] - p
+    figures["balance_pct"] = balance(sides)
+    figures["vf_ma"] = supply["vf"]
+    figures["vq_ma"] = supply["vq"]
     bench.report(figures)
 
 

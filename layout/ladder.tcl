@@ -26,17 +26,16 @@ set tiles {
     1 load {n1n n1p}
     1 load {n1p n1n}
     2 gm   {n1p n1n n2n n2p}
-    2 gm   {n3n n3p n2n n2p}
+    2 gm   {n3p n3n n2p n2n}
     2 load {n2n n2p}
-    3 gm   {n2n n2p n3p n3n}
-    3 gm   {n3n n3p n3n n3p}
-    3 load {n3p n3n}
+    3 gm   {n2p n2n n3n n3p}
+    3 gm   {n3p n3n n3p n3n}
+    3 load {n3n n3p}
 }
 
 # Bus lines (met3, left to right). A vss shield stands on either side of each pair, so the
 # p and n lines of a node see the same neighbours, and the last shield takes the MIM bottom
-# plates. Both rails of a pair run out to the far line of the pair. The supply rails end
-# at the tiles, which their straps feed, so no rail end lies beside one line of a pair.
+# plates. The supply rails stop short of the bus, since their straps feed them.
 set bus {inp inn vss_1 n1p n1n vss_2 n2p n2n vss_3 n3p n3n vss_4}
 set shields {vss_1 vss_2 vss_3 vss_4}
 set bus_x0 31.0
@@ -125,22 +124,21 @@ proc land {name net x} {
 }
 
 # Draw a rail set. The supply rail runs between the signal rails up to the bus, but stops
-# short of it. Both signal rails start at the first contact of either and run out to the
-# far line of their pair, so they are equal.
+# short of it, and both signal rails start at the first contact of either.
 proc draw_set {name} {
     global sets landed rail_h bus_x0
     set nets [dict get $sets($name) nets]
     set lines [dict get $sets($name) lines]
     set signals [list [lindex $nets 0] [lindex $nets end]]
     set first [expr {[tcl::mathfunc::min {*}$landed($name,[lindex $signals 0]) {*}$landed($name,[lindex $signals 1])] - 0.3}]
-    set far [expr {max([line_x [dict get $lines [lindex $signals 0]]], [line_x [dict get $lines [lindex $signals 1]]]) + 0.3}]
     set ends {}
     foreach net $nets {
         if {[llength $landed($name,$net)] == 0} { error "rail $net of $name has no contact" }
         set y [track $name $net]
         if {$net in $signals} {
-            rect metal2 $first [expr {$y - $rail_h / 2}] $far [expr {$y + $rail_h / 2}]
-            via m3contact [line_x [dict get $lines $net]] $y 0.4
+            set line [line_x [dict get $lines $net]]
+            rect metal2 $first [expr {$y - $rail_h / 2}] [expr {$line + 0.3}] [expr {$y + $rail_h / 2}]
+            via m3contact $line $y 0.4
             lappend ends [list [dict get $lines $net] $y]
         } else {
             rect metal2 [expr {[tcl::mathfunc::min {*}$landed($name,$net)] - 0.3}] [expr {$y - $rail_h / 2}] \

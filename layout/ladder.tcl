@@ -45,7 +45,7 @@ set line_w 0.5
 # Supply straps on metal 5 (x from and to, um), fed at the middle of the cell. vf and vss
 # lie left of the tiles' rails and reach each tile on a bar, vq lies over the load tiles'
 # vq rails.
-set straps {vf {-8.8 -1.4} vss {0.2 9.6} vq {11.2 16.6}}
+set straps {vf {-11.2 -2.4} vss {-0.8 9.6} vq {11.2 16.6}}
 
 set rail_h 0.3
 set rail_pitch 0.9

@@ -31,15 +31,17 @@ The coupling terms cij are the charge that node i draws as node j moves. Gate-dr
 
 The `model` testbench does all of it in one ngspice session per corner, and reads nothing that another testbench wrote:
 
-1. It trims the macro on transistors (extracted ladder, the rest on schematics) and measures cutoff, DC gain, output noise and HD3 at the trimmed codes.
-2. It reads vf and vq from the macro's operating point at those codes.
-3. It holds the blocks at those supplies, each at the level of a closed copy of the extracted ladder. A unit's gm comes from its short-circuit output current at 1 kHz and g3 from an odd polynomial fit of a DC sweep over plus and minus 0.25 V. go and go3 come from the same sweep of a held unit's outputs. The noise terms are a fit of white plus flicker noise to the short-circuit output current noise of a unit and of the buffer from `.noise`. The buffer's gain and cubic term come from a DC sweep into 100 fF a side, and its output conductance, output capacitance and input capacitance from AC runs.
+1. It trims the macro on transistors (extracted ladder, the rest on schematics) and keeps the cutoff and DC gain of the response at the trimmed codes.
+2. It reads vf, vq and vcm from the macro's operating point at those codes.
+3. It holds the blocks at those supplies, each at the level of a closed copy of the extracted ladder. A unit's gm comes from its short-circuit output current at 1 kHz and g3 from an odd polynomial fit of a DC sweep over plus and minus 0.25 V. go and go3 come from the same sweep of a held unit's outputs, which carry a node load from its schematic. The noise terms are a fit of white plus flicker noise to the short-circuit output current noise of a unit and of the buffer from `.noise`. The buffer's gain and cubic term come from a DC sweep into 100 fF a side, and its output conductance, output capacitance and input capacitance from AC runs.
 4. Every capacitance of the ladder comes from four copies of the extracted ladder, each driving one port differentially at 250 MHz while every other port is held through a sensing source.
-5. It runs the model in the macro's own testbench (100 ohm driver, 100 fF a side) and prints `cutoff_error_pct`, with the model's DC gain, noise and HD3 beside the transistors'.
+5. It runs the model's AC response in the macro's own testbench (100 ohm driver, 100 fF a side) and prints `cutoff_error_pct` and `dc_gain_error_db` against the transistors, with the parameter summary.
+
+`signoff/hogpass.toml` runs this testbench at tt, ss_cold and ff_hot for the row model_cutoff (at most 3 %), and each planted fault aimed at that row runs it again at every corner. The testbench therefore runs no noise analysis and no transient. The noise and HD3 of the model against the transistors at the trimmed codes are compared by `make records` at tt (see [the long records](records.md)), which you run outside CI.
 
 ## Agreement
 
-From the model testbench in the CI run of `.ci/run` on a fresh clone at commit 48a80af (2026-12-22), which printed the same figures as the run at 7a11cbb. `signoff sim signoff/hogpass.toml model --corner tt,ss_cold,ff_hot --samples 0` at commit 3f58c9d printed the same figures.
+Cutoff and DC gain come from `signoff sim signoff/hogpass.toml model --corner C --samples 0` at commit 2156cdb for each corner C. Noise and HD3 come from the last run of the model testbench that still compared them, in the CI run of `.ci/run` on a fresh clone at commit 48a80af (2026-12-22).
 
 | Figure | tt transistors | tt model | ss_cold transistors | ss_cold model | ff_hot transistors | ff_hot model |
 |---|---|---|---|---|---|---|
@@ -51,17 +53,39 @@ From the model testbench in the CI run of `.ci/run` on a fresh clone at commit 4
 
 The cutoff row (model_cutoff, at most 3 %) is met at every corner. Most of the remaining cutoff error is the unit's gm. The schematic unit reads 931, 1014 and 866 uS at tt, ss_cold and ff_hot, while the same transconductor inside the extracted ladder reads 942, 1012 and 884 uS.
 
+The testbench's wall time at each corner, from a clean copy of the repository, fell as follows when the noise and HD3 comparisons moved to the records. In each column the tt and ss_cold runs ran side by side, and the ff_hot run beside one other simulation.
+
+| Corner | with noise and HD3, commit 9b2aa32 (s) | cutoff and DC gain only, commit 2156cdb (s) |
+|---|---|---|
+| tt | 141 | 58 |
+| ss_cold | 214 | 127 |
+| ff_hot | 134 | 45 |
+
+The trim takes most of what remains, and ss_cold takes longest because its trim visits the most codes.
+
+## Linearity
+
 The model's HD3 is 6 to 18 dB lower than the transistors', so it must not be used as a linearity figure. Its output HD3 is almost all the buffer's own cubic term, because the model's nodes are nearly linear. Scratch runs at tt, at the trimmed codes, on the extracted ladder and the buffer with ideal vf and vq (decks not kept in the project) split the transistors' figure as follows:
 
 | Case | HD3 at 150 mVpp, 50 MHz (dBc) |
 |---|---|
-| macro, regulated vf and vq (model testbench) | -43.1 |
+| macro, regulated vf and vq (model testbench at commit 48a80af) | -43.1 |
 | ladder and buffer on ideal vf and vq, transient | -46.4 |
 | the same, from the cubic term of its DC transfer curve | -48.6 |
 | model | -50.6 |
 
 About 3 dB therefore comes from vf and vq moving with the ladder's current at twice the tone, and about 2 dB from the voltage dependence of the device capacitances. At node 3 the static curve of the ladder has a cubic term of -1.26 V/V^3 against the model's -0.05. A static calculation of the same ladder from each side's two-dimensional DC curves of a transconductor half and a node-load half (input and output, own and other side) gives -1.22 V/V^3, so the missing part is the nodes' common-mode shift with signal, which moves gm and the node loads' conductance (node 1 falls 43 mV at 250 mV of input). A model that carries each side, and with it the common mode, would close the static part. The input common mode matters as much: 50 mV below vcm the macro reads -50.3 dBc at tt (hd3 testbench).
 
-## Planted fault
+## Planted faults
 
 `tests/cases/model_node2_capacitance.patch` writes node 2's line of the model with node 1's capacitance, as a line copied from node 1 would. CI applies it to a copy, rebuilds the model and expects model_cutoff to fail. At tt the model's cutoff moves from 249 to 331 MHz with the patch.
+
+`tests/cases/c_pair_uncrossed.patch` wires the c pair of every node load uncrossed in the node load's schematic. The transistor testbenches simulate the drawn ladder's extraction and do not see it, but the model takes its node conductance go from a held unit with the schematic node load, so the entry c_pair_uncrossed_model expects model_cutoff to fail. Each c inverter then loads its own side, and go rises from the trimmed node's small remainder to the sum of the b and c conductances. The runs below were made on a copy of the repository with the patch applied and `make netlists` rerun (`signoff sim signoff/hogpass.toml model --corner C --samples 0`, testbench as at commit 81d64e4).
+
+| Corner | go without, with the patch (uS) | model DC gain with the patch (dB) | cutoff error without, with the patch (%) |
+|---|---|---|---|
+| tt | 27.5, 723.0 | -20.1 | 0.97, 0.12 |
+| ss_cold | 25.9, 764.9 | -19.6 | 0.35, 0.01 |
+| ff_hot | 28.6, 764.2 | -22.5 | 1.60, 5.01 |
+
+The row fails at ff_hot only. As go grows, the model's -3 dB point first falls with the Q and then rises again as the three node poles move out past the cutoff. A linear evaluation of the model's equations with the tt card (a scratch calculation, not kept) puts the lowest point at about 218 MHz near 300 uS and the return through 250 MHz near 700 uS. Under the patch go is 0.78, 0.75 and 0.88 of gm at tt, ss_cold and ff_hot, and at the first two this lands within 0.2 % of the trimmed cutoff. The model's DC gain moves by 20 dB at every corner, against 0.05 to 0.13 dB without the patch, so a row on `model.dc_gain_error_db` would catch this slip at every corner.

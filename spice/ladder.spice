@@ -2,11 +2,15 @@
 
 * The doubly terminated third-order Butterworth ladder (1, 2, 1) as three gm-C nodes.
 * Every node carries one node_load unit for each transconductor output on it, so all
-* nodes share the common-mode level of cm_reference. MIM sizes bring the node totals of
-* the drawn ladder, wiring included, to 1 : 2 : 1 with the buffers on nodes 1 and 3. The
-* wiring is only in the extraction, so this netlist alone has 15 to 30 % less on each
-* node and the macro must simulate the layout. Every node is a port, so the drawn cell
-* can be measured one integrator at a time and the buffer replica sits outside it.
+* nodes share the common-mode level of cm_reference. The drawn ladder's node totals are
+* not 1 : 2 : 1. With wiring they read 1 : 1.73 : 0.89 a side at tt, and about
+* 1 : 1.56 : 0.90 with the buffer inputs on nodes 1 and 3. MIM units sized for exactly
+* 1 : 2 : 1 gave as flat a trimmed response but a DC gain about 1 dB high, because the
+* trim then chose higher Q codes, so these MIM sides were kept (see the layout note and
+* the design failures, node balance against DC gain). The wiring is only in the
+* extraction, so this netlist alone has 15 to 30 % less on each node and the macro must
+* simulate the layout. Every node is a port, so the drawn cell can be measured one
+* integrator at a time and the buffer replica sits outside it.
 .subckt ladder inp inn n1p n1n n2p n2n n3p n3n vf vq vss
 
 * node 1: input pair, source termination, return from node 2

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .spice import Session, SimulationError, signoff_files
+from .spice import Session, SimulationError, WarmStart, changed_settings, signoff_files
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 5
@@ -18,6 +18,15 @@ TARGET_HZ = 250e6
 AC_SWEEP = "ac dec 40 1e6 3e9"
 Q_SCAN = (0, 4, 8, 12, 16, 20, 24, 28, TOP_CODE)
 TRIM_ROUNDS = 4
+
+# Nodes left out of the nodesets: those that the supply, enable and code sources set, and those
+# that follow the codes (the tap trees and the resistor strings). Held at another code's level
+# they stop Newton from converging, while the loops, the bias and the ladder nodes held there
+# start it within a few codes of the solution.
+FREE_NODES = r"^(vdd|en|en_source|(fc|q)\d|(fc|q)\d_source)$|\.x[fq](tree|string)\.|\.(vf_sense|vq_ref|[fq]t\d+)$"
+CODE_SETTING = re.compile(r"alter v(fc|q)(\d) dc")
+SEAT_RADIUS = 4
+OTHER_SETTING = 100
 
 
 def progress(text):
@@ -112,6 +121,25 @@ class Point:
 
 class TrimError(measure.MeasureError):
     """A trim that ends at a window's end or does not settle."""
+
+
+def codes(settings):
+    """The fc and q codes that a session's settings put on the code pins."""
+    result = {"fc": 0, "q": 0}
+    for key, command in settings.items():
+        match = CODE_SETTING.fullmatch(key)
+        if match and float(command.rpartition("=")[2]) > 0:
+            result[match[1]] += 1 << int(match[2])
+    return result
+
+
+def code_distance(first, second):
+    """Codes between two settings of the macro, and far apart where anything but the codes differs."""
+    others = {key: first[key] for key in first if not CODE_SETTING.fullmatch(key)}
+    other_second = {key: second[key] for key in second if not CODE_SETTING.fullmatch(key)}
+    start, end = codes(first), codes(second)
+    return (abs(start["fc"] - end["fc"]) + abs(start["q"] - end["q"])
+            + OTHER_SETTING * changed_settings(others, other_second))
 
 
 class Macro:
@@ -268,11 +296,16 @@ def open_macro(name, **deck):
     path = work / f"{name}.sp"
     path.write_text(testbench(f"hogpass {name} testbench", **deck))
     session = Session(work / f"{name}.ngspice.log")
-    session.load(path)
+    session.load(path, WarmStart(FREE_NODES, code_distance, SEAT_RADIUS))
     return Macro(session, supply())
 
 
 def report(figures):
+    """Print the figures, and the operating points that needed gmin or source stepping in this process."""
+    session = Session.active
+    if session is not None:
+        figures = {**figures, "gmin_ops": session.gmin_ops}
+        progress(f"{session.gmin_ops} of {session.analyses} analyses needed gmin or source stepping")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -128,3 +128,30 @@ def test_codes_that_drift_raise():
 def test_margins_count_to_the_nearer_end(fc_code, q_code, margins):
     point = bench.Point(fc_code, q_code, None, None, TARGET, 0.0)
     assert (point.fc_margin, point.q_margin) == margins
+
+
+def settings(fc_code, q_code, **others):
+    """Session settings that put the codes on the pins, as set_codes does."""
+    result = {}
+    for pin, code in (("fc", fc_code), ("q", q_code)):
+        for bit in range(bench.BITS):
+            result[f"alter v{pin}{bit} dc"] = f"alter v{pin}{bit} dc={1.8 if code >> bit & 1 else 0}"
+    result.update(others)
+    return result
+
+
+@pytest.mark.parametrize("fc_code, q_code", [(0, 0), (15, 16), (21, 12), (31, 31)])
+def test_codes_are_read_from_the_settings(fc_code, q_code):
+    assert bench.codes(settings(fc_code, q_code)) == {"fc": fc_code, "q": q_code}
+
+
+def test_code_distance_counts_codes_not_bits():
+    # 15 and 16 differ in every bit but are neighbours
+    assert bench.code_distance(settings(15, 16), settings(16, 15)) == 2
+    assert bench.code_distance(settings(20, 0), settings(20, 16)) == 16
+
+
+def test_other_settings_are_far():
+    hot = settings(20, 12, **{"option temp": "option temp=85"})
+    cold = settings(20, 12, **{"option temp": "option temp=0"})
+    assert bench.code_distance(hot, cold) > bench.code_distance(settings(0, 0), settings(31, 31))

@@ -17,13 +17,13 @@ vnsense1b ramp drain1b 0
 vnsense1c ramp drain1c 0
 vnsense1d ramp drain1d 0
 xpload1a cas1a pbias1 ramp ramp sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
-xpcas1a source1a pcas1 cas1a ramp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas1a source1a pcas1 cas1a ramp sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 mult=1 m=1
 xpload1b cas1b pbias1 ramp ramp sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
-xpcas1b source1b pcas1 cas1b ramp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas1b source1b pcas1 cas1b ramp sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 mult=1 m=1
 xpload1c cas1c pbias1 ramp ramp sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
-xpcas1c source1c pcas1 cas1c ramp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas1c source1c pcas1 cas1c ramp sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 mult=1 m=1
 xpload1d cas1d pbias1 ramp ramp sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
-xpcas1d source1d pcas1 cas1d ramp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas1d source1d pcas1 cas1d ramp sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 mult=1 m=1
 vpsense1a source1a 0 0
 vpsense1b source1b 0 0
 vpsense1c source1c 0 0
@@ -51,13 +51,13 @@ vnsense2b supply drain2b 0
 vnsense2c supply drain2c 0
 vnsense2d supply drain2d 0
 xpload2a cas2a pbias2 supply supply sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
-xpcas2a source2a pcas2 cas2a supply sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas2a source2a pcas2 cas2a supply sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 mult=1 m=1
 xpload2b cas2b pbias2 supply supply sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
-xpcas2b source2b pcas2 cas2b supply sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas2b source2b pcas2 cas2b supply sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 mult=1 m=1
 xpload2c cas2c pbias2 supply supply sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
-xpcas2c source2c pcas2 cas2c supply sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas2c source2c pcas2 cas2c supply sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 mult=1 m=1
 xpload2d cas2d pbias2 supply supply sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
-xpcas2d source2d pcas2 cas2d supply sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
+xpcas2d source2d pcas2 cas2d supply sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 mult=1 m=1
 vpsense2a source2a 0 0
 vpsense2b source2b 0 0
 vpsense2c source2c 0 0

@@ -32,12 +32,13 @@ C {lab_pin.sym} 180 -420 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 220 -390 0 1 {name=l11 lab=m3d}
 C {lab_pin.sym} 220 -420 0 1 {name=l12 lab=vdd}
 T {copy of M4} 240 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -320 0 0 {name=M3C W=60 L=0.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -320 0 0 {name=M3C W=120 L=1 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -350 0 1 {name=l13 lab=m3d}
 C {lab_pin.sym} 180 -320 0 0 {name=l14 lab=pcas}
 C {lab_pin.sym} 220 -290 0 1 {name=l15 lab=ncas}
 C {lab_pin.sym} 220 -320 0 1 {name=l16 lab=vdd}
-T {cascode, so the copy does not see vdd} 240 -340 0 0 0.2 0.2 {}
+T {cascode, so the copy does not see vdd. L 1, because at L 0.5
+its drain moved its threshold and with it I_b with vdd} 240 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 220 -220 0 0 {name=RN W=0.69 L=30.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 -250 0 1 {name=l17 lab=ncas}
 C {lab_pin.sym} 220 -190 0 1 {name=l18 lab=core}
@@ -67,23 +68,30 @@ C {lab_pin.sym} 600 -320 0 0 {name=l30 lab=vss}
 T {15 k, pcas sits about 0.2 V below pbias,
 so each cascoded copy keeps 0.15 V
 across its lower device} 640 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -220 0 0 {name=M2C W=32 L=1 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -220 0 0 {name=M2C W=64 L=2 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -250 0 1 {name=l31 lab=pcas}
 C {lab_pin.sym} 580 -220 0 0 {name=l32 lab=ncas}
 C {lab_pin.sym} 620 -190 0 1 {name=l33 lab=m2d}
 C {lab_pin.sym} 620 -220 0 1 {name=l34 lab=vss}
-T {cascode, so M2 does not see vdd} 640 -230 0 0 0.2 0.2 {}
+T {cascode, so M2 does not see vdd. L 2 against the same drain effect} 640 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M2 W=128 L=2 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l35 lab=m2d}
 C {lab_pin.sym} 580 -100 0 0 {name=l36 lab=core}
 C {lab_pin.sym} 620 -70 0 1 {name=l37 lab=degen}
 C {lab_pin.sym} 620 -100 0 1 {name=l38 lab=vss}
 T {K = 4 against M1} 640 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 20 0 0 {name=R1 W=1.41 L=16.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 20 0 0 {name=R1 W=1.41 L=9.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 -10 0 1 {name=l39 lab=degen}
-C {lab_pin.sym} 620 50 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 620 50 0 1 {name=l40 lab=degen_nd}
 C {lab_pin.sym} 600 20 0 0 {name=l41 lab=vss}
-T {about 4 kohm, sets I_b near 13 uA at tt} 640 10 0 0 0.2 0.2 {}
+T {R1 and R1B make about 4 kohm and set I_b near 13 uA at tt} 640 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 620 140 0 0 {name=R1B W=1 L=13.27 model=res_generic_nd spiceprefix=X mult=1}
+C {lab_pin.sym} 620 110 0 1 {name=l86 lab=degen_nd}
+C {lab_pin.sym} 620 170 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 600 140 0 0 {name=l88 lab=vss}
+T {n diffusion, about 1.6 kohm. Its temperature coefficient exceeds
+the strings' poly by 9e-4/C, which takes the rise with temperature
+out of the overdrive that a code sets} 640 130 0 0 0.2 0.2 {}
 
 T {nbias output} 980 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -420 0 0 {name=M5 W=60 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -92,7 +100,7 @@ C {lab_pin.sym} 980 -420 0 0 {name=l43 lab=pbias}
 C {lab_pin.sym} 1020 -390 0 1 {name=l44 lab=m5d}
 C {lab_pin.sym} 1020 -420 0 1 {name=l45 lab=vdd}
 T {copy of M4} 1040 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -320 0 0 {name=M5C W=60 L=0.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -320 0 0 {name=M5C W=120 L=1 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -350 0 1 {name=l46 lab=m5d}
 C {lab_pin.sym} 980 -320 0 0 {name=l47 lab=pcas}
 C {lab_pin.sym} 1020 -290 0 1 {name=l48 lab=nbias}

@@ -55,13 +55,14 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=fd}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MFC W=60 L=0.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MFC W=120 L=1 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l5 lab=fd}
 C {lab_pin.sym} 80 100 0 0 {name=l6 lab=pcas}
 C {lab_pin.sym} 120 130 0 1 {name=l7 lab=ref}
 C {lab_pin.sym} 120 100 0 1 {name=l8 lab=vdd}
-T {MF 0.13 V and MFC 0.18 V inside
-saturation at ss_cold, 1.71 V} 140 90 0 0 0.2 0.2 {}
+T {MF 0.10 V and MFC 0.26 V inside
+saturation at ss, 0 C and 1.71 V.
+MFC at L 1 as the bias cell's cascodes} 140 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 100 0 0 {name=RL W=1.41 L=71.53 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 70 0 1 {name=l9 lab=ref}
 C {lab_pin.sym} 320 130 0 1 {name=l10 lab=vt}

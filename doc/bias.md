@@ -1,10 +1,10 @@
 # Bias
 
-The bias cell (`cells/bias.sch`) is a beta multiplier that sets one current, I_b, for both regulators, the threshold replica and the cutoff string. M1 and M2 are long nfet_01v8 devices with a width ratio K = 4, and R1 (res_high_po) degenerates M2. The PMOS mirror M3 and M4 closes the loop, and M4 is itself the pbias diode, so every PMOS consumer copies the device that carries the core current. M5 copies M4 into M6, the nbias diode. While it runs, the cell draws 3 I_b from vdd.
+The bias cell (`cells/bias.sch`) is a beta multiplier that sets one current, I_b, for both regulators, the threshold replica and the cutoff string. M1 and M2 are long nfet_01v8 devices with a width ratio K = 4, and R1 (res_high_po) in series with R1B (res_generic_nd) degenerates M2. The PMOS mirror M3 and M4 closes the loop, and M4 is itself the pbias diode, so every PMOS consumer copies the device that carries the core current. M5 copies M4 into M6, the nbias diode. While it runs, the cell draws 3 I_b from vdd.
 
 Every device whose drain would otherwise follow vdd is cascoded, so that I_b does not. M3C and M5C cascode the PMOS copies, and M2C cascodes M2, whose drain would sit one Vsg below vdd. The cascodes are biased from the loop's own current. RP drops about 0.2 V from pbias to pcas, the gate of the PMOS cascodes, and RN lifts ncas, the gate of M2C, about 0.2 V above the core gate. M4 has no cascode, because as a diode its drain does not move with vdd. The PMOS devices are pfet_01v8_lvt at W/L 30, so that vdd - pbias is only about 0.68 V at ss_cold and 1.71 V, which leaves each cascoded copy at least 0.13 V inside saturation there.
 
-To bias a consumer, copy M6 (nfet_01v8, W=4 L=2 nf=2, source at vss) on nbias, or copy M4 with its cascode on pbias and pcas (pfet_01v8_lvt W=60 L=2 nf=12 under W=60 L=0.5 nf=12). Never scale the copy with m.
+To bias a consumer, copy M6 (nfet_01v8, W=4 L=2 nf=2, source at vss) on nbias, or copy M4 with its cascode on pbias and pcas (pfet_01v8_lvt W=60 L=2 nf=12 under W=120 L=1 nf=24). Never scale the copy with m.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -21,10 +21,11 @@ To bias a consumer, copy M6 (nfet_01v8, W=4 L=2 nf=2, source at vss) on nbias, o
 |---|---|---|
 | M1 | nfet_01v8 W=32 L=2 nf=8 | W/L of 16 holds the core in moderate inversion, so the corner spread fits 10 to 20 uA |
 | M2 | nfet_01v8 W=128 L=2 nf=32 | K = 4 against M1 |
-| M2C | nfet_01v8_lvt W=32 L=1 nf=8 | holds M2's drain about 0.19 V above its source at ss_cold, whatever vdd |
-| R1 | res_high_po W=1.41 L=16.2 | about 4 kohm, sets I_b and drops 51 mV at tt |
+| M2C | nfet_01v8_lvt W=64 L=2 nf=16 | holds M2's drain about 0.2 V above its source at ss_cold, whatever vdd |
+| R1 | res_high_po W=1.41 L=9.41 | about 2.45 kohm of the 4 kohm that sets I_b (50 mV at tt) |
+| R1B | res_generic_nd W=1 L=13.27 | about 1.57 kohm, 39 % of the bias resistor, for the cutoff's temperature coefficient |
 | M3, M4, M5 | pfet_01v8_lvt W=60 L=2 nf=12 | M4 is the pbias device, M3 and M5 are its copies |
-| M3C, M5C | pfet_01v8_lvt W=60 L=0.5 nf=12 | short and wide for a low Vsg, so the copy below keeps its drain voltage |
+| M3C, M5C | pfet_01v8_lvt W=120 L=1 nf=24 | wide for a low Vsg, so the copy below keeps its drain voltage, and at L 1 so that vdd does not move their threshold |
 | RN, RP | res_high_po W=0.69 L=30.7 | about 15 kohm each, 0.2 V at tt |
 | M6 | nfet_01v8 W=4 L=2 nf=2 | the nbias device |
 | M7, M8 | pfet W=1, nfet W=0.5, both L=0.5 | en inverter, with L 0.5 to keep leakage low while en is low |
@@ -47,33 +48,43 @@ With en low, the inverter turns on M14, M15 and M16. They pull pbias to vdd and 
 
 The startup bench (`benches/startup.sp`) holds two instances. The first sees its supply ramp from 0 V to vdd in 100 us, with en tied to that supply. The second is powered from the start and sees an en edge (2 ns, through 100 ohm) at 150 us. Each instance drives four copies of M6 and four cascoded copies of M4, whose drains sit at the opposite rail through 0 V sensing sources, and 100 fF of estimated routing on each output. The bench voids its run when either instance delivers under 1 uA a copy.
 
-The figures below are on the schematic, from `signoff sim signoff/hogpass.toml loops startup wake powerdown --corner tt,ss_cold,ff_hot --samples 0 -j 2`, and each is named as the bench prints it.
+The figures below are on the schematic, from `signoff sim signoff/hogpass.toml wake startup noise hd3 function cmgain --corner tt,ss_cold,ff_hot --samples 0 -j 3` at commit 24fd068, and each is named as the bench prints it.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| I_b, mean of all copies (ibias_ua) | 12.57 uA | 9.71 uA | 18.09 uA |
-| nbias copy (inbias_ua) | 12.82 uA | 9.91 uA | 18.42 uA |
-| pbias copy (ipbias_ua) | 12.31 uA | 9.50 uA | 17.76 uA |
+| I_b, mean of all copies (ibias_ua) | 12.14 uA | 9.82 uA | 16.30 uA |
+| nbias copy (inbias_ua) | 12.40 uA | 10.03 uA | 16.62 uA |
+| pbias copy (ipbias_ua) | 11.88 uA | 9.62 uA | 15.98 uA |
 | slow ramp over enable edge (ibias_ratio) | 1.000 | 1.000 | 1.000 |
-| supply at which the ramp instance reaches half its current (ramp_half_v) | 0.94 V | 0.98 V | 0.76 V |
-| enable edge to within 1 % for good (bias_wake_ns) | 371 ns | 410 ns | 358 ns |
-| cell supply current while running (icell_ua) | 37.2 uA | 28.9 uA | 53.3 uA |
-| start-up pull-up current while running (istartup_na) | 33 nA | 5 nA | 133 nA |
-| injector current while running (iinjector_pa) | 0.12 pA | 0.007 pA | 6.2 pA |
-| power-down supply current, 110 to 145 us (ioff_na) | 0.16 nA | 0.014 nA | 40 nA |
-| voltage across R1 (degen_mv) | 50.8 mV | 44.7 mV | 63.4 mV |
+| supply at which the ramp instance reaches half its current (ramp_half_v) | 1.01 V | 1.06 V | 0.75 V |
+| enable edge to within 1 % for good (bias_wake_ns) | 583 ns | 664 ns | 564 ns |
+| cell supply current while running (icell_ua) | 36.2 uA | 29.4 uA | 48.3 uA |
+| start-up pull-up current while running (istartup_na) | 34 nA | 5 nA | 147 nA |
+| injector current while running (iinjector_pa) | 0.12 pA | 0.007 pA | 6.5 pA |
+| power-down supply current, 110 to 145 us (ioff_na) | 0.15 nA | 0.014 nA | 36 nA |
+| voltage across R1 and R1B (degen_mv) | 50.0 mV | 44.4 mV | 61.6 mV |
 
-The lvt PMOS devices leak more with en low than the standard ones of the first cell, 40 nA at ff_hot, which the powerdown bench includes. The bias now settles in 0.36 to 0.41 us, slower than the 137 to 171 ns of the uncascoded cell, because the cascode resistors charge the large lvt gates. The wake testbench includes this time.
+The lvt PMOS devices leak more with en low than the standard ones of the first cell, 36 nA at ff_hot, which the powerdown bench includes. The bias settles in 0.56 to 0.66 us, slower than the 137 to 171 ns of the uncascoded cell, because the cascode resistors charge the large lvt gates, and the cascodes at L 1 added about 0.2 us. The wake testbench includes this time.
 
 ## Supply dependence
 
-I_b moves by 0.36 % at tt, 0.44 % at ss_cold and 0.27 % at ff_hot from 1.71 to 1.89 V (operating-point sweep of the macro at its trimmed codes, scratch deck, not kept in the project). The uncascoded cell moved by 2.7 % at ss_cold in the same sweep, and the string feed copy by 3.8 %, which made the cutoff follow vdd (see the cutoff supply note).
+With the cascodes at L 0.5 (M3C, M5C) and L 1 (M2C), I_b moved by 0.36 % at tt, 0.44 % at ss_cold and 0.27 % at ff_hot from 1.71 to 1.89 V (operating-point sweep of the macro at its trimmed codes, scratch deck, not kept in the project). The short lvt cascodes let their drain voltage move their threshold, so M2's drain rose by 2.5 mV and the copy ratio M3 / M4 by 0.17 % over the supply range. At L 1 and L 2 the cutoff moves by 0.40 % at ss over the supply range at 27 C, against 0.64 % before (drift testbench). The uncascoded cell moved by 2.7 % at ss_cold, and the string feed copy by 3.8 %, which made the cutoff follow vdd (see the cutoff supply note).
 
 ## Nominal current and tracking
 
-I_b is about 12.6 uA at tt. A core that gives 15 uA at tt cannot stay under 20 uA at ff_hot. R1 is 15 % low there and 85 C adds about 15 %, so ff_hot reads at least 1.36 times tt even in weak inversion, while ss_cold reads about 0.77 times tt.
+I_b is about 12.1 uA at tt. A core that gives 15 uA at tt cannot stay under 20 uA at ff_hot. With R_bias all in res_high_po, R was 15 % low there and 85 C added about 15 %, so ff_hot read at least 1.36 times tt even in weak inversion. Since R1B raises R_bias's coefficient, ff_hot reads 1.34 times tt and ss_cold 0.81 times.
 
-The moderate-inversion core also changes how I_b follows R1. The drop across R1 moves from 0.88 (ss_cold) to 1.25 (ff_hot) of its tt value, close to the ratio of the thermal voltages. A strong-inversion core would have held I_b R1 near 1/(mu R1) instead. The cutoff code window absorbs the difference.
+The moderate-inversion core also changes how I_b follows R1. The drop across R1 and R1B moves from 0.89 (ss_cold) to 1.23 (ff_hot) of its tt value, close to the ratio of the thermal voltages. A strong-inversion core would have held I_b R1 near 1/(mu R1) instead. The cutoff code window absorbs the difference.
+
+## Temperature
+
+A code sets the inverters' overdrive I_b R_fc, and the beta multiplier holds I_b R_bias near a fixed multiple of the thermal voltage. With R_bias and the strings all in res_high_po, the overdrive at a code rose by about a fifth from 27 to 85 C, faster than the inverters' mobility falls. After a trim at 27 C the cutoff at tt then moved by -2.2 % at 0 C and +2.6 % at 85 C, and at ss with R and C high by -2.7 % and +4.5 % (drift testbench at commit 9b2aa32, 1.80 V).
+
+R1B moves part of R_bias into n diffusion, whose temperature coefficient in the kit (+1.42e-3/C) exceeds that of res_high_po (+0.51e-3/C) by 0.91e-3/C. The strings stay res_high_po, so a share x of n diffusion lowers the overdrive's rise by about x times 0.91e-3 per kelvin. At fixed codes, d ln fc / d ln R_bias reads -1.72 at tt, -1.77 at ss and -1.65 at ff (R1's body scaled by 4 % in one ngspice session at 27 C). A share of 39 % therefore takes about 0.06 %/C out of the cutoff's slope.
+
+The slope before the change differed by corner (about 0.06 %/C at tt, 0.09 %/C at ss and 0.02 %/C at ff over 0 to 85 C), and it is steeper below 27 C than above at every corner. No single share cancels all three. The share is set where ss at 85 C and ff at 85 C sit equally far from the trim, and the cascodes were lengthened to take 0.1 to 0.25 % of supply dependence out of the cutoff, which both extremes needed. The attempts are recorded in the design failures note.
+
+n diffusion has a corner spread of its own (10 % against about 14 % for res_high_po), so R_bias no longer tracks the strings exactly. The trimmed fc code moves by up to one code at the corners.
 
 ## Design issues found and fixed
 

@@ -57,3 +57,16 @@ The model testbench first stopped with "Unknown model type hogpass_model". signo
 ## Model parameters set on one altermod line
 
 The first records of the model over every q code showed a response that stayed within 0.03 dB of the prototype from q code 0 to 31, while the transistors deviated by up to 5 dB. The records testbench loads the model once and moves it from one set of block parameters to the next with `altermod`, and ngspice applied only part of one long `altermod` line to the OSDI model, so the output conductance kept its first value. The model now sets each parameter with a command of its own. At q code 31 it then reads a deviation of 5.02 dB against the transistors' 4.99 dB. The model testbench of CI loads its parameters in the model card and was not affected.
+
+## Cutoff drift over temperature after one trim
+
+With the codes trimmed at 27 C and held, the cutoff at tt read -2.55 % at 0 C and 1.71 V and +2.82 % at 85 C and 1.89 V, at ss with R and C high +4.70 %, and at ff with R and C low -1.58 % (drift testbench at commit 9b2aa32). The beta multiplier holds I_b R_bias near a multiple of the thermal voltage, and with every resistor in res_high_po the overdrive that a code sets rose by about a fifth from 27 to 85 C, faster than the inverters' mobility falls. Part of the bias resistor was moved into res_generic_nd, whose temperature coefficient is 0.91e-3/C above res_high_po's, with the share taken from d ln fc / d ln R_bias at fixed codes (-1.72 at tt, -1.77 at ss, -1.65 at ff). The attempts, all from the drift testbench at the three corners on the ladder drawn at the time:
+
+| Attempt | Change | drift_pct tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | 26 % of R_bias in n diffusion (1.04 kohm) | 1.37 | 2.76 | 2.20 |
+| 2 | as 1, with M2C at L 2 and M3C and M5C at L 1 | 1.72 | 3.09 | 1.51 |
+| 3 | 36.5 % (1.47 kohm), cascodes as 2, MFC at L 1 | 1.38 | 2.35 | 1.95 |
+| 4 | 39 % (1.57 kohm), as 3 | 1.26 | 2.13 | 2.12 |
+
+Attempt 1 missed at ss, 85 C and 1.89 V. The slope before the fix was about 0.09 %/C at ss and 0.02 %/C at ff, so a share that cancels one corner overshoots the other, and the supply added 0.64 % at ss (trimmed at 1.71 V) and 0.49 % at ff (trimmed at 1.89 V). Attempt 2 took the supply part down to 0.50 and 0.43 % by lengthening the cascodes, whose drain voltage had moved their threshold, but it also raised the slope at every corner, so a larger share was needed. Attempts 3 and 4 met the 2.5 % at every corner, and attempt 4, which puts ss and ff at 85 C equally far from the trim, is in the design.

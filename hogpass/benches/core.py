@@ -12,12 +12,12 @@ from hogpass.spice import Session, SimulationError, signoff_files
 # vf and vq of the macro at fc and q codes (0, 0), (0, 31), (31, 0) and (31, 31). They are
 # the operating point of the macro's schematic at those codes, printed by a copy of the loops
 # deck (benches/loops.sp with its control block replaced by op and print v(vf) v(vq)) run as
-# `signoff sim CONFIG window --corner C --samples 0` at each corner. The strings set these
-# ends, so the table must be read again after any change to the strings or regulators.
+# `signoff sim CONFIG window --corner C --samples 0` at each corner. The strings and the bias set these
+# ends, so the table must be read again after any change to the strings, the bias or the regulators.
 WINDOW = {
-    "tt": ((1.0247, 0.8326), (1.0247, 1.0180), (1.4387, 0.8753), (1.4387, 1.4197)),
-    "ss_cold": ((1.1533, 0.9885), (1.1533, 1.1472), (1.5149, 1.0270), (1.5149, 1.4980)),
-    "ff_hot": ((0.8843, 0.6378), (0.8843, 0.8761), (1.4054, 0.6889), (1.4054, 1.3814)),
+    "tt": ((1.0142, 0.8286), (1.0142, 1.0077), (1.4147, 0.8703), (1.4147, 1.3963)),
+    "ss_cold": ((1.1573, 0.9902), (1.1573, 1.1512), (1.5235, 1.0289), (1.5235, 1.5063)),
+    "ff_hot": ((0.8454, 0.6235), (0.8455, 0.8381), (1.3158, 0.6712), (1.3159, 1.2942)),
 }
 CODES = ((0, 0), (0, 31), (31, 0), (31, 31))
 CAP_HZ = 100e6

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation (rows 1 to 12). A later review of the plan and specification added row 13. The first circuit's netlists, testbenches and measurement code were then read, and the project's own testbenches run at the crossings of the specification's ranges, under mismatch and with the supply moved after a trim, which gave rows 14 to 24. Each row gives the failing case, its severity, the fix, and the testbench or run that shows it.
+The plan was reviewed before design work by reading and hand calculation, with no simulation (rows 1 to 12). A later review of the plan and specification added row 13. The first circuit's netlists, testbenches and measurement code were then read, and the project's own testbenches run at the crossings of the specification's ranges, under mismatch and with the supply moved after a trim, which gave rows 14 to 24. A reading of the drawn ladder, its extraction, the model and the measurement code, with the codes trimmed at 27 C held over temperature, and a review of the plan beyond the specification gave rows 25 to 32, of which 27, 30 and 31 belong to blocks not built yet. Each row gives the failing case, its severity, the fix, and the testbench or run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +95,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - 17
      - At ss_cold and 1.71 V, 250 MHz needed vf = 1.55 V with vt at 1.12 V, which left no room for spare codes, mismatch or the drawn core's wiring.
      - high
-     - The MIM per node was cut, so with the drawn wiring and the longer NMOS of the final ladder (node totals 631, 1107 and 556 fF a side at tt) 250 MHz needs vf = 1.35 V at ss_cold (0.36 V of overdrive). The supply testbench checks that the highest code in use plus three still regulates at 1.71 V (about 1 mV of error).
-     - fc_margin and fc_margin_mismatch rows; regulation_mv of the supply testbench
+     - The MIM per node was cut, so with the drawn wiring and the longer NMOS of the final ladder (node totals 631, 1107 and 556 fF a side at tt) 250 MHz needs vf = 1.35 V at ss_cold (0.36 V of overdrive). The drift testbench checks that the highest code in use plus three still regulates at 1.71 V and every temperature (about 1 mV of error).
+     - fc_margin and fc_margin_mismatch rows; regulation_mv of the drift testbench
    * - 18
      - With 0.65 per integrator the common-mode loop gain k2 (k1 + k3) would be 0.85, and at the specification's 0.8 per integrator the ladder would latch.
      - medium
@@ -132,3 +132,43 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - low
      - The strings use kit widths (0.69 um in the Q string, 1.41 and 2.85 um in the cutoff string), and nbias, vt, every string tap, vf and vq carry estimated wire loads until they are drawn. The drawn ladder's wiring comes from its extraction.
      - netlists
+   * - 25
+     - After a trim at 27 C, the cutoff at the same codes read -2.6 % at 0 C and +2.8 % at 85 C at tt, and +4.7 % (262.8 MHz) at ss with R and C high, because the overdrive that a code sets followed the beta multiplier's thermal voltage.
+     - high
+     - 39 % of the bias resistor is res_generic_nd, whose coefficient exceeds the strings' res_high_po by 0.91e-3/C, with the share set from the measured d ln fc / d ln R_bias (-1.65 to -1.77) so that ss and ff at 85 C sit equally far from the trim. The bias cascodes were lengthened to take part of the supply dependence out. Four recorded attempts are in the design failures note.
+     - drift testbench (trim at 27 C, codes held at 0, 27 and 85 C and 1.71, 1.80 and 1.89 V); drift_cutoff and drift rows at every corner
+   * - 26
+     - The ladder's vf was one metal 3 line 0.5 um wide fed from node 1's end, so with about 1.2 mA node 3 sat about 14 mV low, with a temperature part that no trim removes.
+     - high
+     - vf, vq and vss are strapped on metal 5 with a via stack at each tile and their ports at the ladder's middle. The hand calculation from the kit's sheet and via resistances and current-density rules gives at most 0.86 mV from the ports to any tile at the highest codes at ff_hot.
+     - strap calculation in the layout note; drift rows
+   * - 27
+     - Each regulator's 55 pF of MIM decoupling and 7.3 pF of Miller capacitance would take about 33,000 um2, beyond its area budget.
+     - high
+     - Decoupling as MOS capacitance under the MIM, or a compensation that needs less, with the loop margins shown again. This belongs to drawing the regulator and is not built yet.
+     - to be shown by the loops rows on the drawn regulator
+   * - 28
+     - The drawn ladder's n side carried more wiring than its p side (node 1 by 8.3 fF, node 3 by 7.4 fF), and each gm tile coupled its A input to its A output 2.5 to 4.5 fF more than B to B.
+     - medium
+     - vss shield lines stand on both sides of every node pair in the bus, both signal rails of a pair start at the same contact, and the half drawn on the outer positions and nearest rails alternates tile to tile. The worst p to n difference is about 0.26 %, and A to A exceeds B to B by at most 1.1 fF.
+     - core testbench's p and n capacitance of each node; core_balance row (at most 0.5 %) at every corner
+   * - 29
+     - The ladder's netlist said the node totals were 1 : 2 : 1, and the layout note gave the p to n coupling as 18 fF or less, while the extraction read 631 : 1107 : 556 fF and 19.8 fF.
+     - low
+     - The netlist and the layout note give the extracted ratios, why the MIM that centres the DC gain was kept, and the coupling after the straps.
+     - reading of spice/ladder.spice and the layout note
+   * - 30
+     - In loop mode a state machine reset at en would need up to nine code steps of about 0.5 us, past the 2 us wake-up, and a mode change would step vf by the whole code difference.
+     - medium
+     - The code register keeps its value through en low, is preloaded from the pins in pin mode, and moves at most one step per count window. The background loop is not built yet.
+     - to be shown by the loop's wake testbench
+   * - 31
+     - A master on the filter's vq cannot oscillate reliably, a free-running master near the band puts ripple and sidebands on vf, and a master with node 1's capacitance mix mistracks the cutoff by about 5 % over the corners.
+     - medium
+     - A quadrature master with its own vq under an amplitude loop, MIM about 1.3 times its device and wiring capacitance, near 440 MHz, and a sixth code bit or a finer step in loop mode. The background loop is not built yet.
+     - to be shown by the loop's testbenches
+   * - 32
+     - CI already ran 1,697 to 1,882 s against its 30-minute aim, and a temperature testbench, more drawn cells and more extracted netlists would add to it.
+     - medium
+     - One trim serves supply and temperature in one drift testbench, every operating point starts from the nearest converged solution, the model testbench keeps only the trim, the characterisation and the model's response, and the noise and HD3 comparisons of the model moved to the long records.
+     - CI wall time in the README; gmin_ops printed by every macro testbench

@@ -80,8 +80,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - 14
      - The cutoff at a trimmed code followed vdd. Trimmed at ss_cold's 1.71 V to 248.1 MHz, the same codes gave 278.7 MHz at 1.89 V, because the string feed at the top tap had 88 mV across it, the bias mirrors had no cascodes and the error amplifier's offset followed vdd.
      - high
-     - The cutoff string hangs from vf with a sink at its foot, so no device that sets its current has vdd across it. The bias mirrors and the replica feed are cascoded, and the regulator's second stage is a PMOS whose input follows vdd as the mirror does. The supply testbench trims at the corner's supply and holds the codes at 1.71, 1.80 and 1.89 V.
-     - supply_cutoff row (a row of the project's own) at every corner and crossing; drift_pct
+     - The cutoff string hangs from vf with a sink at its foot, so no device that sets its current has vdd across it. The bias mirrors and the replica feed are cascoded, and the regulator's second stage is a PMOS whose input follows vdd as the mirror does. The drift testbench, which grew from the supply testbench, trims at 27 C and the corner's supply and holds the codes at 1.71, 1.80 and 1.89 V at each of 0, 27 and 85 C.
+     - drift_cutoff and drift rows (rows of the project's own) at every corner; the supply_cutoff row, which they replaced, at every corner and crossing
    * - 15
      - The trim's last search of two codes either side missed the nearest fc code when the q code moved the cutoff (up to 9 %), and three of ten mismatch samples landed outside the cutoff row.
      - high

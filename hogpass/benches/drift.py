@@ -7,9 +7,10 @@ TEMPERATURES = (0, 27, 85)
 SUPPLIES = (1.71, 1.80, 1.89)
 LOW_SUPPLY = 1.71
 
-# The highest fc code that the trim picks at 27 C over tt, ss_cold and ff_hot, and the codes
-# kept above it for mismatch and extraction.
-HIGHEST_FC_CODE = 21
+# The highest fc code that the trim picks over tt, ss_cold and ff_hot (20, at ss_cold, both at
+# 27 C and at the corner's own temperature), and the codes kept above it for mismatch and
+# extraction.
+HIGHEST_FC_CODE = 20
 SPARE_CODES = 3
 
 NODES = {"vt": "xcore.vt", "vf_ref": "xcore.vf_ref", "vf_sense": "xcore.vf_sense", "vf": "vf"}

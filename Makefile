@@ -32,9 +32,13 @@ build/model/hogpass.osdi: model/hogpass.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# Trim the macro at tt and print its figures
+# Trim the macro at tt and print its figures. signoff prints a testbench's output only when it
+# ends, so say first what runs and where its progress goes.
 macro: venv netlists layout model
-	signoff sim signoff/hogpass.toml tune function --corner tt --samples 0 --out build/signoff/macro
+	@echo "Trimming the macro at tt: the tune and function testbenches, about 5 minutes on two cores."
+	@echo "signoff prints the figures when both end. Progress: build/signoff/macro/spec/tune/tt/command.log"
+	@echo "and build/signoff/macro/spec/function/tt/command.log (tail -f either)."
+	signoff sim signoff/hogpass.toml tune function --corner tt --samples 0 -j 2 --out build/signoff/macro
 
 # Plot the trimmed response at the three corners against the prototype
 plots: venv netlists layout model
@@ -62,7 +66,7 @@ doc/wake.png: venv netlists layout model
 # Run each block's shortest testbench once at the crossings of the specification's ranges
 CROSSINGS := ss_cold_1v89,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high
 crossings: venv netlists layout model
-	signoff sim corners/crossings.toml unit loops startup powerdown wake tune cmgain supply \
+	signoff sim corners/crossings.toml unit loops startup powerdown wake tune cmgain drift \
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 # Draw the ladder core in Magic. Magic exits 0 after a Tcl error, so the old GDS is removed
@@ -86,6 +90,8 @@ unit-test: venv
 
 # Run every check of both configurations, print what is still pending, and fail on SIGNOFF FAIL
 signoff: venv netlists layout model
+	@echo "Running the whole sign-off of both configurations, about 30 minutes on 8 cores. Each testbench"
+	@echo "writes its progress to a command.log under build/signoff/NAME/spec/BENCH/ as it runs."
 	status=0; \
 	signoff run signoff/hogpass_core.toml || status=1; \
 	signoff run signoff/hogpass.toml || status=1; \

@@ -55,7 +55,13 @@ def run():
     path = bench.folder() / "records_blocks.sp"
     path.write_text(model.blocks_deck())
     macro.session.load(path)
-    parameters = {pair: model.characterise(macro.session, *supplies[pair]) for pair in pairs}
+    parameters = {}
+    for pair in pairs:
+        parameters[pair] = model.characterise(macro.session, *supplies[pair])
+
+        # Drop every plot once its figures are read. Each characterisation keeps about 200 MB of
+        # node vectors from five ladder copies, and 63 of them outgrow the machine's memory.
+        macro.session.run("destroy all")
 
     # model responses over both windows
     fit = model.Model(macro.session, parameters[(fc_trim, q_trim)], vcm, name="records")

@@ -25,8 +25,11 @@ TRIM_ROUNDS = 4
 # start it within a few codes of the solution.
 FREE_NODES = r"^(vdd|en|en_source|(fc|q)\d|(fc|q)\d_source)$|\.x[fq](tree|string)\.|\.(vf_sense|vq_ref|[fq]t\d+)$"
 CODE_SETTING = re.compile(r"alter v(fc|q)(\d) dc")
-SEAT_RADIUS = 4
 OTHER_SETTING = 100
+
+# Nodesets taken up to about eight codes away still start Newton, and each new set costs a
+# circuit reset of about half a second, so the loaded set is kept within this many codes.
+SEAT_RADIUS = 8
 
 
 def progress(text):

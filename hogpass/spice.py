@@ -62,7 +62,10 @@ def stepped_operating_points(lines):
 def setting_key(command):
     """What a setting command sets, so that a later command to the same target replaces it."""
     target = command.rpartition("=")[0] if "=" in command else command
-    return " ".join(target.lower().split())
+    words = target.lower().split()
+    if words and words[0] == "options":
+        words[0] = "option"
+    return " ".join(words)
 
 
 def changed_settings(first, second):
@@ -225,6 +228,10 @@ class Session:
         """Store the operating point that the analysis just solved, as node voltages."""
         current = Session._library.ngSpice_CurPlot().decode()
         plot = current
+
+        # a transient saved from a later start holds no operating point
+        if kind == "tran" and self._first("time") != 0:
+            return
         if kind == "dc":
             fresh = [name for name in self._plots() if name not in before and name.startswith("op")]
             if len(fresh) != 1:

@@ -66,6 +66,7 @@ def test_garbled_stepping_fails(lines):
     ("alter vfc0 dc=1.71", "alter vfc0 dc"),
     ("alter  VFC0   dc = 0", "alter vfc0 dc"),
     ("option temp=85", "option temp"),
+    ("options temp = 0", "option temp"),
     ("altermod hogpass_filter gm1=1e-3", "altermod hogpass_filter gm1"),
     ("save all", "save all"),
 ])

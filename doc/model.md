@@ -25,7 +25,7 @@ and node i of the ladder obeys
 
 Node 1 carries the input pair (crossed inputs), its termination and the return from node 2. Node 2 is the gyrated inductor, and node 3 carries the load termination. The buffer input capacitance cbi appears on node 3 and, through the replica, on node 1. Each node gets the white and flicker output current noise of its units (4, 2 and 2 units), `sw + kf/f` each. The buffer is a voltage `a1 v3 + a3 v3^3` behind an output conductance gob and capacitance cbo a side, around the output common mode vocm, with output current noise `sbw + kbf/f`. The input pins carry cin a side and draw cin1 as node 1 moves.
 
-The coupling terms cij are the charge that node i draws as node j moves. Gate-drain overlap of the crossed and uncrossed gyrator transconductors would cancel in pairs, but the transconductors' own delay leaves 11 to 15 fF that does not, and without these terms the model's cutoff fell 3 % below the transistors' (see `doc/failures.md`).
+The coupling terms cij are the charge that node i draws as node j moves. Gate-drain overlap of the crossed and uncrossed gyrator transconductors would cancel in pairs, but the transconductors' own delay leaves 11 to 15 fF that does not, and without these terms the model's cutoff fell 3 % below the transistors' (see [the design failures](failures.md)).
 
 ## Characterisation
 
@@ -37,23 +37,26 @@ The `model` testbench does all of it in one ngspice session per corner, and read
 4. Every capacitance of the ladder comes from four copies of the extracted ladder, each driving one port differentially at 250 MHz while every other port is held through a sensing source.
 5. It runs the model's AC response in the macro's own testbench (100 ohm driver, 100 fF a side) and prints `cutoff_error_pct` and `dc_gain_error_db` against the transistors, with the parameter summary.
 
-`signoff/hogpass.toml` runs this testbench at tt, ss_cold and ff_hot for the row model_cutoff (at most 3 %), and each planted fault aimed at that row runs it again at every corner. The testbench therefore runs no noise analysis and no transient. The noise and HD3 of the model against the transistors at the trimmed codes are compared by `make records` at tt (see [the long records](records.md)), which you run outside CI.
+`signoff/hogpass.toml` runs this testbench at tt, ss_cold and ff_hot for the row model_cutoff (at most 3 %), and each planted fault aimed at that row runs it again at every corner. The testbench therefore runs no noise analysis of the macro or the model, and no transient. The noise and HD3 of the model against the transistors at the trimmed codes are compared by `make records` at tt (see [the long records](records.md)), which you run outside CI.
 
 ## Agreement
 
-Cutoff and DC gain come from `signoff sim signoff/hogpass.toml model --corner C --samples 0` at commit 2156cdb for each corner C. Noise and HD3 come from the last run of the model testbench that still compared them, in the CI run of `.ci/run` on a fresh clone at commit 48a80af (2026-12-22).
+Cutoff and DC gain come from `signoff sim signoff/hogpass.toml model --corner C --samples 0` at commit f2ad15b for each corner C. Noise and HD3 come from `make records` at commit ae41519, which has the same circuits, and are at tt only.
 
 | Figure | tt transistors | tt model | ss_cold transistors | ss_cold model | ff_hot transistors | ff_hot model |
 |---|---|---|---|---|---|---|
-| cutoff (MHz) | 251.6 | 249.2 | 253.5 | 254.4 | 247.7 | 243.7 |
-| cutoff error (%) | | -0.97 | | +0.35 | | -1.60 |
-| DC gain (dB) | +0.02 | +0.07 | +0.18 | +0.22 | -0.38 | -0.25 |
-| output noise, 100 kHz to 500 MHz (uVrms) | 360.8 | 360.2 | 328.5 | 329.8 | 412.2 | 409.5 |
-| HD3, 150 mVpp at 50 MHz, input at vcm (dBc) | -43.1 | -50.6 | -43.6 | -49.2 | -40.9 | -59.0 |
+| trimmed codes (fc, q) | 17, 10 | | 20, 12 | | 15, 14 | |
+| cutoff (MHz) | 246.4 | 244.3 | 245.7 | 246.8 | 253.7 | 249.7 |
+| cutoff error (%) | | -0.87 | | +0.46 | | -1.58 |
+| DC gain (dB) | -0.01 | +0.04 | +0.22 | +0.27 | -0.55 | -0.43 |
+| output noise, 100 kHz to 500 MHz (uVrms) | 359.8 | 359.2 | | | | |
+| HD3, 150 mVpp at 50 MHz, input at vcm (dBc) | -43.0 | -50.5 | | | | |
 
-The cutoff row (model_cutoff, at most 3 %) is met at every corner. Most of the remaining cutoff error is the unit's gm. The schematic unit reads 931, 1014 and 866 uS at tt, ss_cold and ff_hot, while the same transconductor inside the extracted ladder reads 942, 1012 and 884 uS.
+The cutoff row (model_cutoff, at most 3 %) is met at every corner. Most of the remaining cutoff error is the unit's gm. The schematic unit reads 923, 992 and 900 uS at tt, ss_cold and ff_hot, while the same transconductor inside the extracted ladder reads 934, 990 and 919 uS.
 
-The testbench's wall time at each corner, from a clean copy of the repository, fell as follows when the noise and HD3 comparisons moved to the records. In each column the tt and ss_cold runs ran side by side, and the ff_hot run beside one other simulation.
+Noise and HD3 at ss_cold and ff_hot are no longer compared. The model testbench last compared them in the CI run of `.ci/run` at commit 48a80af (2026-12-22), before the bias and ladder changes, where the model's noise was within 0.7 % of the transistors' at every corner and its HD3 was 6 to 18 dB low.
+
+The testbench's wall time at each corner, from a clean copy of the repository, fell as follows when the noise and HD3 comparisons moved to the records. Both columns have the same circuits. In each column the tt and ss_cold runs ran side by side, and the ff_hot run beside one other simulation.
 
 | Corner | with noise and HD3, commit 9b2aa32 (s) | cutoff and DC gain only, commit 2156cdb (s) |
 |---|---|---|
@@ -61,11 +64,11 @@ The testbench's wall time at each corner, from a clean copy of the repository, f
 | ss_cold | 214 | 127 |
 | ff_hot | 134 | 45 |
 
-The trim takes most of what remains, and ss_cold takes longest because its trim visits the most codes.
+The trim takes most of what remains. At commit f2ad15b, where each operating point starts from the nearest converged one, the testbench took 42, 40 and 41 s at tt, ss_cold and ff_hot, two runs at a time.
 
 ## Linearity
 
-The model's HD3 is 6 to 18 dB lower than the transistors', so it must not be used as a linearity figure. Its output HD3 is almost all the buffer's own cubic term, because the model's nodes are nearly linear. Scratch runs at tt, at the trimmed codes, on the extracted ladder and the buffer with ideal vf and vq (decks not kept in the project) split the transistors' figure as follows:
+The model's HD3 is 6.4 to 7.4 dB lower than the transistors' at the three transistor points of the long records at tt, so it must not be used as a linearity figure. Its output HD3 is almost all the buffer's own cubic term, because the model's nodes are nearly linear. Scratch runs at tt, at the trimmed codes, on the extracted ladder and the buffer with ideal vf and vq (decks not kept in the project) split the transistors' figure as follows:
 
 | Case | HD3 at 150 mVpp, 50 MHz (dBc) |
 |---|---|
@@ -80,12 +83,12 @@ About 3 dB therefore comes from vf and vq moving with the ladder's current at tw
 
 `tests/cases/model_node2_capacitance.patch` writes node 2's line of the model with node 1's capacitance, as a line copied from node 1 would. CI applies it to a copy, rebuilds the model and expects model_cutoff to fail. At tt the model's cutoff moves from 249 to 331 MHz with the patch.
 
-`tests/cases/c_pair_uncrossed.patch` wires the c pair of every node load uncrossed in the node load's schematic. The transistor testbenches simulate the drawn ladder's extraction and do not see it, but the model takes its node conductance go from a held unit with the schematic node load, so the entry c_pair_uncrossed_model expects model_cutoff to fail. Each c inverter then loads its own side, and go rises from the trimmed node's small remainder to the sum of the b and c conductances. The runs below were made on a copy of the repository with the patch applied and `make netlists` rerun (`signoff sim signoff/hogpass.toml model --corner C --samples 0`, testbench as at commit 81d64e4).
+`tests/cases/c_pair_uncrossed.patch` wires the c pair of every node load uncrossed in the node load's schematic. The transistor testbenches simulate the drawn ladder's extraction and do not see it, but the model takes its node conductance go from a held unit with the schematic node load, so the entry c_pair_uncrossed_model expects model_cutoff to fail. Each c inverter then loads its own side, and go rises from the trimmed node's small remainder to the sum of the b and c conductances. The runs below were made at commit f2ad15b on a copy of the repository with the patch applied and `make netlists` rerun (`signoff sim signoff/hogpass.toml model --corner C --samples 0`), beside the clean runs of the agreement table.
 
-| Corner | go without, with the patch (uS) | model DC gain with the patch (dB) | cutoff error without, with the patch (%) |
-|---|---|---|---|
-| tt | 27.5, 723.0 | -20.1 | 0.97, 0.12 |
-| ss_cold | 25.9, 764.9 | -19.6 | 0.35, 0.01 |
-| ff_hot | 28.6, 764.2 | -22.5 | 1.60, 5.01 |
+| Corner | go without, with the patch (uS) | go over gm with the patch | DC gain error with the patch (dB) | cutoff error without, with the patch (%) |
+|---|---|---|---|---|
+| tt | 27.9, 716.0 | 0.78 | 20.1 | 0.87, 0.36 |
+| ss_cold | 24.2, 749.8 | 0.76 | 19.9 | 0.46, 0.20 |
+| ff_hot | 33.5, 787.2 | 0.88 | 21.8 | 1.58, 5.14 |
 
-The row fails at ff_hot only. As go grows, the model's -3 dB point first falls with the Q and then rises again as the three node poles move out past the cutoff. A linear evaluation of the model's equations with the tt card (a scratch calculation, not kept) puts the lowest point at about 218 MHz near 300 uS and the return through 250 MHz near 700 uS. Under the patch go is 0.78, 0.75 and 0.88 of gm at tt, ss_cold and ff_hot, and at the first two this lands within 0.2 % of the trimmed cutoff. The model's DC gain moves by 20 dB at every corner, against 0.05 to 0.13 dB without the patch, so a row on `model.dc_gain_error_db` would catch this slip at every corner.
+The row fails at ff_hot only. As go grows, the model's -3 dB point first falls with the Q and then rises again as the three node poles move out past the cutoff. A linear evaluation of the model's equations with the tt card of commit 9b2aa32 (a scratch calculation, not kept) puts the lowest point at about 218 MHz near 300 uS and the return through 250 MHz near 700 uS, that is near 0.75 of gm. At tt and ss_cold the patched go lands close to that ratio, and the cutoff error even falls. The model's DC gain moves by 20 dB at every corner, against 0.05 to 0.12 dB without the patch (`dc_gain_error_db`), so a row on that figure would catch this slip at every corner.

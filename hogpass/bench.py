@@ -138,11 +138,11 @@ def codes(settings):
 
 def code_distance(first, second):
     """Codes between two settings of the macro, and far apart where anything but the codes differs."""
-    others = {key: first[key] for key in first if not CODE_SETTING.fullmatch(key)}
-    other_second = {key: second[key] for key in second if not CODE_SETTING.fullmatch(key)}
+    rest = [{key: command for key, command in settings.items() if not CODE_SETTING.fullmatch(key)}
+            for settings in (first, second)]
     start, end = codes(first), codes(second)
     return (abs(start["fc"] - end["fc"]) + abs(start["q"] - end["q"])
-            + OTHER_SETTING * changed_settings(others, other_second))
+            + OTHER_SETTING * changed_settings(*rest))
 
 
 class Macro:

@@ -1,6 +1,6 @@
 # Hogpass
 
-Hogpass is a 250 MHz third-order Butterworth gm-C low-pass filter, delivered as a SKY130 hard macro. It is the receive anti-alias filter of an optical-link chip, in front of the ADC, with power-down and a defined wake-up. The filter is a doubly terminated LC ladder realised by gyrator synthesis with Nauta inverter transconductors. The inverter supply vf sets gm and so the cutoff, and the supply vq of the negative-resistance (c) inverters sets the node losses and so the Q. Each supply comes from its own regulator, whose reference is a tap of a 5-bit resistor string selected directly by the code pins. The strings stand on a threshold replica of the unit inverter, so a code sets inverter overdrive rather than an absolute voltage, and the cutoff follows the bias resistor and the node capacitance rather than the thresholds. The cutoff string hangs from vf with a sink at its foot and every bias mirror is cascoded, so a chip trimmed at one supply keeps its cutoff over 1.71 to 1.89 V.
+Hogpass is a 250 MHz third-order Butterworth gm-C low-pass filter, delivered as a SKY130 hard macro. It is the receive anti-alias filter of an optical-link chip, in front of the ADC, with power-down and a defined wake-up. The filter is a doubly terminated LC ladder realised by gyrator synthesis with Nauta inverter transconductors. The inverter supply vf sets gm and so the cutoff, and the supply vq of the negative-resistance (c) inverters sets the node losses and so the Q. Each supply comes from its own regulator, whose reference is a tap of a 5-bit resistor string selected directly by the code pins. The strings stand on a threshold replica of the unit inverter, so a code sets inverter overdrive rather than an absolute voltage, and the cutoff follows the bias resistor and the node capacitance rather than the thresholds. The cutoff string hangs from vf with a sink at its foot and every bias mirror is cascoded, so a chip trimmed at one supply keeps its cutoff over 1.71 to 1.89 V. Part of the bias resistor is n diffusion, whose temperature coefficient cancels most of the overdrive's rise with temperature, so a chip trimmed once at 27 C keeps its cutoff within 2.3 % of the trim from 0 to 85 C.
 
 ```
  en ─────┬────────────────┬──────────────────────────┐
@@ -17,7 +17,7 @@ Hogpass is a 250 MHz third-order Butterworth gm-C low-pass filter, delivered as 
  vcm ◄─ cm_reference (one slice of a loaded node)
 ```
 
-The ladder is drawn in Magic (`layout/ladder.tcl`) and every testbench simulates its extraction. The rest of the macro is schematic, with estimated wire loads. A Verilog-A model of the whole filter (`model/hogpass.va`) is characterised from block simulations at each corner and compared with the transistors on the cutoff.
+The ladder is drawn in Magic (`layout/ladder.tcl`), with its vf, vq and vss strapped on metal 5 and fed at its middle, and every testbench simulates its extraction. The rest of the macro is schematic, with estimated wire loads. A Verilog-A model of the whole filter (`model/hogpass.va`) is characterised from block simulations at each corner and compared with the transistors on the cutoff.
 
 The [datasheet](doc/datasheet.md) is the user guide: pins, operating conditions, electrical characteristics over the corners, typical curves, trimming, power-down and wake-up, and what is not characterised.
 
@@ -25,42 +25,44 @@ The [datasheet](doc/datasheet.md) is the user guide: pins, operating conditions,
 
 ## Results
 
-Every figure below comes from the extracted ladder with the rest of the macro on its schematic netlists (estimated wire loads), in the CI run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-22 at commit 48a80af (`signoff run signoff/hogpass.toml`, whose per-corner values are in `build/signoff/hogpass/spec/values.csv` after any run). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The supply, common-mode loop gain and code margin rows and the mismatch rows at ss_cold and ff_hot are the project's own; peaking under mismatch at tt and the stretch row are the specification's.
+Every figure below comes from the extracted ladder with the rest of the macro on its schematic netlists (estimated wire loads), from `signoff run signoff/hogpass.toml` at commit 492bbc7 on 2026-12-22, whose per-corner values are in `build/signoff/hogpass/spec/values.csv` after any run. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The drift, common-mode loop gain, code margin and model DC gain rows and the mismatch rows at ss_cold and ff_hot are the project's own; peaking under mismatch at tt and the stretch row are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cutoff at the nearest code (MHz) | 237.5 to 262.5 | 251.6 | 253.5 | 247.7 | met |
+| cutoff at the nearest code (MHz) | 237.5 to 262.5 | 246.4 | 245.7 | 253.7 | met |
 | peaking up to 0.8 fc (dB) | at most 1.5 | 0.00 | 0.00 | 0.00 | met |
-| DC gain (dB) | -1 to 1 | +0.02 | +0.18 | -0.38 | met |
-| integrator CM gain, worst over Q codes | at most 0.8 | 0.68 | 0.71 | 0.62 | met |
-| output noise, 100 kHz to 500 MHz (uVrms) | at most 500 | 361 | 329 | 412 | met |
-| HD3, 150 mVpp at 50 MHz, worst of three input CMs (dBc) | at most -33 | -40.4 | -41.6 | -37.5 | met |
-| wake-up, worst of lowest, highest and trimmed codes (us) | at most 2 | 0.90 | 1.24 | 0.91 | met |
-| power-down current (uA) | at most 5 | 0.00447 | 0.000591 | 0.604 | met |
-| power at the 250 MHz codes (mW) | at most 16 at tt | 4.24 |  |  | met |
-| 1 GHz alias below the 50 MHz tone, from enable (dB) | at least 30 | 39.4 | 38.8 | 40.1 | met |
-| Vf loop phase margin, four code pairings (deg) | at least 45 | 66.3 | 78.1 | 66.9 | met |
-| Vq loop phase margin, four code pairings (deg) | at least 45 | 78.2 | 74.2 | 80.4 | met |
+| DC gain (dB) | -1 to 1 | -0.01 | +0.22 | -0.55 | met |
+| integrator CM gain, worst over Q codes | at most 0.8 | 0.68 | 0.71 | 0.63 | met |
+| output noise, 100 kHz to 500 MHz (uVrms) | at most 500 | 360 | 330 | 403 | met |
+| HD3, 150 mVpp at 50 MHz, worst of three input CMs (dBc) | at most -33 | -40.4 | -41.3 | -38.2 | met |
+| wake-up, worst of lowest, highest and trimmed codes (us) | at most 2 | 0.90 | 1.24 | 1.00 | met |
+| power-down current (uA) | at most 5 | 0.00445 | 0.000591 | 0.598 | met |
+| power at the 250 MHz codes (mW) | at most 16 at tt | 4.17 |  |  | met |
+| 1 GHz alias below the 50 MHz tone, from enable (dB) | at least 30 | 40.1 | 40.0 | 39.3 | met |
+| Vf loop phase margin, four code pairings (deg) | at least 45 | 65.5 | 79.3 | 66.4 | met |
+| Vq loop phase margin, four code pairings (deg) | at least 45 | 77.2 | 74.4 | 77.3 | met |
 | bias current, slow ramp over enable edge | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | met |
-| cutoff at the trimmed codes, 1.71 to 1.89 V (MHz) | 237.5 to 262.5 | 250.8 to 252.3 | 253.5 to 255.3 | 246.8 to 247.7 | met |
+| cutoff after a trim at 27 C, at 0, 27 and 85 C and 1.71 to 1.89 V (MHz) | 237.5 to 262.5 | 243.4 to 248.2 | 245.7 to 255.7 | 247.4 to 253.3 | met |
+| largest cutoff drift from the 27 C trim over those nine points (%) | at most 2.5 | 1.23 | 2.21 | 2.23 | met |
 | CM loop gain k2 (k1 + k3), worst over Q codes | at most 0.6 | 0.45 | 0.48 | 0.39 | met |
-| fc code margin to the window ends | at least 3 | 15 | 10 | 10 | met |
+| fc code margin to the window ends | at least 3 | 14 | 11 | 15 | met |
 | q code margin to the window ends | at least 3 | 10 | 12 | 14 | met |
-| cutoff, 10 mismatch samples (MHz) | 237.5 to 262.5 | 245.9 to 254.6 | 245.2 to 252.8 | 248.0 to 253.8 | met |
-| peaking, 10 mismatch samples, worst (dB) | at most 1.5 | 0.001 | 0.001 | 0.000 | met |
-| DC gain, 10 mismatch samples (dB) | -1 to 1 | -0.35 to +0.50 | -0.19 to +0.71 | -0.67 to +0.03 | met |
-| fc code margin, 10 mismatch samples, least | at least 3 | 13 | 8 | 9 | met |
-| q code margin, 10 mismatch samples, least | at least 3 | 9 | 11 | 13 | met |
-| highest cutoff by code, stretch (MHz) | at least 400 at tt | 430 |  |  | met, stretch |
-| model cutoff against transistors (%) | at most 3 | 0.97 | 0.35 | 1.60 | met, model |
+| cutoff, 10 mismatch samples (MHz) | 237.5 to 262.5 | 244.8 to 252.7 | 245.3 to 254.9 | 245.7 to 254.0 | met |
+| peaking, 10 mismatch samples, worst (dB) | at most 1.5 | 0.000 | 0.000 | 0.000 | met |
+| DC gain, 10 mismatch samples (dB) | -1 to 1 | -0.24 to +0.37 | +0.07 to +0.55 | -0.64 to -0.02 | met |
+| fc code margin, 10 mismatch samples, least | at least 3 | 11 | 8 | 12 | met |
+| q code margin, 10 mismatch samples, least | at least 3 | 9 | 11 | 14 | met |
+| highest cutoff by code, stretch (MHz) | at least 400 at tt | 409 |  |  | met, stretch |
+| model cutoff against transistors (%) | at most 3 | 0.87 | 0.46 | 1.58 | met, model |
+| model DC gain against transistors (dB) | at most 0.5 | 0.05 | 0.05 | 0.12 | met, model |
 
-The drawn ladder alone (`signoff run signoff/hogpass_core.toml`, same run) passes DRC in KLayout and Magic and LVS, and its integrators' common-mode gain, open loop at the ends of the cutoff and Q windows, is 0.70, 0.71 and 0.67 at tt, ss_cold and ff_hot against 0.8. Its node totals are 631, 1107 and 556 fF a side at tt. The crossings of the specification's ranges and the mismatch samples are recorded in [the corners note](doc/corners.md).
+The drawn ladder alone (`signoff run signoff/hogpass_core.toml`, at commit 7ceb9de) passes DRC in KLayout and Magic and LVS. Its integrators' common-mode gain, open loop at the ends of the cutoff and Q windows, is 0.70, 0.71 and 0.67 at tt, ss_cold and ff_hot against 0.8, and the worst difference between the p and n sides of a node is 0.26, 0.25 and 0.27 % against 0.5 %, a row of the project's own. Its node totals are 645, 1117 and 571 fF a side at tt, and the cell is 86.5 by 249.3 um (21,556 um2). The strap calculation and the node tables are in [the layout note](doc/layout.md), the crossings of the specification's ranges and the mismatch samples in [the corners note](doc/corners.md), and the cutoff over temperature in [the cutoff supply note](doc/supply.md).
 
 ![Trimmed response at the three corners against the LC prototype](doc/response.png)
 
 The plot is made by `make plots` (the tune testbench at each corner, then `hogpass.plot`).
 
-In the same run `signoff/hogpass_core.toml` read SIGNOFF PASS, with both of its planted faults caught by LVS. `signoff/hogpass.toml` read SIGNOFF OPEN: all 25 rows were met, and two of its three planted faults were caught (the buffer's uncrossed cross pair by dc_gain, and node 2 of the model given node 1's capacitance by model_cutoff). The third, the node load's uncrossed c pair, no longer reaches the macro's transistor testbenches since they simulate the extracted ladder, and it stays as a listed miss in `signoff/pending`, which CI prints.
+In the same runs `signoff/hogpass_core.toml` read SIGNOFF PASS, with both of its planted faults caught by LVS. `signoff/hogpass.toml` read SIGNOFF OPEN: all 27 rows were met, and three of its four planted faults were caught (the buffer's uncrossed cross pair by dc_gain, node 2 of the model given node 1's capacitance by model_cutoff, and the node load's uncrossed c pair by model_cutoff, at ff_hot, through the model's node conductance). The same node load patch aimed at dc_gain no longer reaches the macro's transistor testbenches, since they simulate the extracted ladder, and it stays as a listed miss in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -84,7 +86,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment, netlists the schematics, draws the ladder, trims the macro at tt and prints its figures (the tune and function testbenches) |
+| `make` | creates the Python environment, netlists the schematics, draws the ladder, trims the macro at tt and prints its figures (the tune and function testbenches, about 5 minutes on two cores; it names the logs where their progress appears) |
 | `make test` | runs the unit tests, then the whole `signoff run` of both configurations (`signoff/hogpass_core.toml` for the drawn ladder alone, `signoff/hogpass.toml` for the macro), then prints `signoff/pending`; this is what CI runs |
 
 Other targets:
@@ -96,13 +98,13 @@ Other targets:
 | `make plots` | trims the macro at the three corners and plots the response against the prototype |
 | `make doc/ladder_layout.png` | draws the picture of the ladder from its GDS |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/hogpass.osdi` |
-| `make records` | runs the long records at tt (model over every fc and q code, HD3 against amplitude and tone, noise spectrum, with transistor points) and writes `doc/records.md` and its plots |
+| `make records` | runs the long records at tt (model against transistors for noise and HD3 at the trimmed codes, model over every fc and q code, HD3 against amplitude and tone, noise spectrum, with transistor points) and writes `doc/records.md` and its plots, in about 15 minutes |
 | `make mismatch` | runs 100 mismatch samples of the trim at tt and writes `doc/mismatch.md` and its histogram |
 | `make doc/wake.png` | plots vf, vq and the output common mode at wake-up at tt |
 
 While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`, and match the drawn ladder in seconds with `signoff extract signoff/hogpass_core.toml ladder`.
 
-CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. On a fresh clone with an empty HOME it took 1697 s on 8 cores (2026-12-22, commit 48a80af), most of it in the macro's sign-off, whose longest testbenches are the mismatch samples of the trim and the model testbench, which the planted model fault runs again at every corner. The same script took 1882 s at commit 7a11cbb on the same machine, so the time varies by a few minutes from run to run.
+CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. The macro's sign-off alone (`signoff run signoff/hogpass.toml -j 5`) took 1026 s at commit 492bbc7 on 8 cores shared with other simulations, and the drawn ladder's 52 s. Every operating point of the macro's testbenches starts from the nearest converged solution of the same session, so none waits on gmin stepping, and each testbench prints `gmin_ops`, the count of operating points that still needed it. The model testbench keeps only the trim, the characterisation and the model's response, and its noise and HD3 comparisons run in `make records`.
 
 ## Layout of the repository
 

@@ -104,7 +104,7 @@ Other targets:
 
 While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`, and match the drawn ladder in seconds with `signoff extract signoff/hogpass_core.toml ladder`.
 
-CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. The macro's sign-off alone (`signoff run signoff/hogpass.toml -j 5`) took 1026 s at commit 492bbc7 on 8 cores shared with other simulations, and the drawn ladder's 52 s. Every operating point of the macro's testbenches starts from the nearest converged solution of the same session, so none waits on gmin stepping, and each testbench prints `gmin_ops`, the count of operating points that still needed it. The model testbench keeps only the trim, the characterisation and the model's response, and its noise and HD3 comparisons run in `make records`.
+CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. The macro's sign-off alone (`signoff run signoff/hogpass.toml -j 5`) took 1026 s at commit 492bbc7 on 8 cores shared with other simulations, and the drawn ladder's 52 s. Every operating point of the macro's testbenches starts from the nearest converged solution of the same session, so only a few in each testbench still need gmin stepping, and each testbench prints their count as `gmin_ops`. The model testbench keeps only the trim, the characterisation and the model's response, and its noise and HD3 comparisons run in `make records`.
 
 ## Layout of the repository
 

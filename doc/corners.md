@@ -4,7 +4,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors a
 
 ## Crossings
 
-The crossings are defined in `corners/crossings.toml`, which includes the sign-off configuration and adds four corners. `make crossings` runs the unit, loops, startup, powerdown, wake, tune, cmgain and supply testbenches at each of them. The figures below are from that command on 2026-12-22 at commit d56bce5, and every row of the sign-off configuration that these testbenches feed was met at every crossing. The noise, hd3 and function testbenches were not run at the crossings.
+The crossings are defined in `corners/crossings.toml`, which includes the sign-off configuration and adds four corners. `make crossings` runs the unit, loops, startup, powerdown, wake, tune, cmgain and drift testbenches at each of them. The figures below are from that command on 2026-12-22 at commit d56bce5, before the bias resistor took its n diffusion share and the ladder its straps, when the supply testbench (trim and codes held at the crossing's own temperature) stood where the drift testbench now stands. Every row of the sign-off configuration that these testbenches fed was met at every crossing. The crossings have not been run again on the present design. The noise, hd3 and function testbenches were not run at the crossings.
 
 | Figure | ss, 0 C, 1.89 V, R C high | ff, 85 C, 1.71 V, R C low | ss, 0 C, 1.71 V, R C low | ff, 85 C, 1.89 V, R C high | Limit |
 |---|---|---|---|---|---|

@@ -130,6 +130,7 @@ class Session:
         self.solutions = []
         self.seated = None
         self.seeded = None
+        self.proven = set()
         if Session._library is None:
             name = ctypes.util.find_library("ngspice") or "libngspice.so"
             Session._library = ctypes.CDLL(name)
@@ -201,8 +202,11 @@ class Session:
         printed = self._command(command)
         self.log.write(f"({time.monotonic() - start:.2f} s)\n")
         self.analyses += 1
-        self.gmin_ops += stepped_operating_points(printed)
+        stepped = stepped_operating_points(printed)
+        self.gmin_ops += stepped
         if self.warm and kind:
+            if not stepped:
+                self.proven.add((kind, frozenset(self.settings.items())))
             self._keep(kind, plots)
         return printed
 
@@ -216,6 +220,7 @@ class Session:
         self.solutions = []
         self.seated = None
         self.seeded = None
+        self.proven = set()
         self.warm = warm
         if warm:
             self.run("option keepopinfo")
@@ -246,8 +251,8 @@ class Session:
 
     def _seat(self, kind):
         """Give the circuit the nodesets of the nearest solution of the same kind, unless those it
-        has are near enough."""
-        if not self.solutions:
+        has are near enough or have converged at these settings before."""
+        if not self.solutions or (kind, frozenset(self.settings.items())) in self.proven:
             return
         candidates = [solution for solution in self.solutions if solution.kind == kind] or self.solutions
         distance = lambda solution: self.warm.distance(solution.settings, self.settings)
@@ -279,6 +284,7 @@ class Session:
         for command in self.settings.values():
             self._command(command)
         self.seated = nearest
+        self.proven = set()
 
     def vector(self, name):
         """A vector of the current plot, complex where ngspice holds it so."""

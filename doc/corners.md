@@ -4,28 +4,27 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors a
 
 ## Crossings
 
-The crossings are defined in `corners/crossings.toml`, which includes the sign-off configuration and adds four corners. `make crossings` runs the unit, loops, startup, powerdown, wake, tune, cmgain and drift testbenches at each of them. The figures below are from that command on 2026-12-22 at commit d56bce5, before the bias resistor took its n diffusion share and the ladder its straps, when the supply testbench (trim and codes held at the crossing's own temperature) stood where the drift testbench now stands. Every row of the sign-off configuration that these testbenches fed was met at every crossing. The crossings have not been run again on the present design. The noise, hd3 and function testbenches were not run at the crossings.
+The crossings are defined in `corners/crossings.toml`, which includes the sign-off configuration and adds four corners. `make crossings` runs the unit, loops, startup, powerdown, wake, tune, cmgain and drift testbenches at each of them. The figures below are from that command on 2026-12-22 at commit 03b747a, and every row of the sign-off configuration that these testbenches feed was met at every crossing. The stretch row cutoff_400 also printed a miss at two crossings, but it holds the typical corner only. The noise, hd3 and function testbenches were not run at the crossings. The drift testbench trims each crossing at 27 C and its own supply, then holds the codes at 0, 27 and 85 C and 1.71, 1.80 and 1.89 V.
 
 | Figure | ss, 0 C, 1.89 V, R C high | ff, 85 C, 1.71 V, R C low | ss, 0 C, 1.71 V, R C low | ff, 85 C, 1.89 V, R C high | Limit |
 |---|---|---|---|---|---|
-| fc code, q code | 20, 12 | 10, 14 | 13, 8 | 18, 17 | at least 3 from either end |
-| cutoff (MHz) | 245.1 | 246.8 | 253.0 | 250.6 | 237.5 to 262.5 |
+| fc code, q code | 20, 12 | 15, 14 | 14, 8 | 20, 17 | at least 3 from either end |
+| cutoff (MHz) | 247.0 | 253.1 | 248.6 | 248.6 | 237.5 to 262.5 |
 | peaking (dB) | 0.00 | 0.00 | 0.00 | 0.00 | at most 1.5 |
-| DC gain (dB) | +0.23 | -0.38 | -0.01 | -0.02 | -1 to 1 |
-| worst integrator CM gain | 0.709 | 0.622 | 0.701 | 0.638 | at most 0.8 |
-| CM loop gain | 0.480 | 0.386 | 0.471 | 0.403 | at most 0.6 |
-| cutoff at 1.71, 1.80, 1.89 V (MHz) | 243.3, 244.3, 245.1 | 246.8, 247.3, 247.7 | 253.0, 253.9, 254.8 | 249.7, 250.2, 250.6 | 237.5 to 262.5 |
-| cutoff drift from the trim supply (%) | 0.74 | 0.38 | 0.72 | 0.39 | at most 3 |
-| regulation error at the highest code in use plus three, 1.71 V (mV) | -1.19 | -0.97 | -1.11 | -1.31 | a few mV |
-| wake-up (us) | 1.17 | 0.91 | 1.17 | 1.65 | at most 2 |
-| power-down current (uA) | 0.0008 | 0.47 | 0.0006 | 0.60 | at most 5 |
-| power (mW) | 4.17 | 4.70 | 3.48 | 6.00 | (16 at tt) |
-| vf loop phase margin (deg) | 70.1 | 71.6 | 78.0 | 72.5 | at least 45 |
-| vq loop phase margin (deg) | 75.0 | 79.7 | 71.3 | 82.7 | at least 45 |
+| DC gain (dB) | +0.22 | -0.55 | -0.04 | -0.07 | -1 to 1 |
+| worst integrator CM gain | 0.709 | 0.627 | 0.702 | 0.638 | at most 0.8 |
+| CM loop gain | 0.480 | 0.391 | 0.471 | 0.404 | at most 0.6 |
+| cutoff after a 27 C trim, 0 to 85 C and 1.71 to 1.89 V (MHz) | 245.7 to 255.7 | 247.4 to 253.3 | 248.6 to 256.2 | 250.4 to 253.0 | 237.5 to 262.5 |
+| cutoff drift from the 27 C trim (%) | 2.23 | 1.87 | 1.58 | 1.01 | at most 2.5 |
+| regulation error at the highest code in use plus three, 1.71 V (mV) | -1.18 | -1.42 | -1.10 | -1.52 | a few mV |
+| wake-up (us) | 1.14 | 1.00 | 1.05 | 1.74 | at most 2 |
+| power-down current (uA) | 0.0008 | 0.46 | 0.0006 | 0.60 | at most 5 |
+| power (mW) | 4.28 | 4.82 | 3.44 | 5.98 | (16 at tt) |
+| vf loop phase margin (deg) | 70.3 | 65.3 | 77.4 | 72.3 | at least 45 |
+| vq loop phase margin (deg) | 75.1 | 76.7 | 70.3 | 80.8 | at least 45 |
 | bias current ratio after a slow ramp | 1.00 | 1.00 | 1.00 | 1.00 | 0.9 to 1.1 |
-| threshold replica vt (V) | 1.016 | 0.590 | 1.016 | 0.590 | |
 
-At the sign-off corners the supply testbench read a drift of 0.30, 0.70 and 0.38 % at tt, ss_cold and ff_hot (`signoff run signoff/hogpass.toml`, same commit).
+On the design before the bias resistor took its n diffusion share (commit d56bce5), the supply testbench, which trimmed and held the codes at each crossing's own temperature, read a drift over the supply of 0.74, 0.38, 0.72 and 0.39 % at the same crossings, and the wake-up at ff, 85 C, 1.89 V with R and C high read 1.65 us against 1.74 us now, because the longer bias cascodes settle about 0.2 us later.
 
 The first circuit missed at these crossings, which led to the present design. Trimmed at ss_cold, its cutoff rose 12 % from 1.71 to 1.89 V, and with ten mismatch samples at ff, 85 C, 1.89 V with R and C high its Q code sat at 31 in nine samples and three cutoffs fell outside the row. The design review's rows 14 to 17 give the fixes.
 

@@ -30,15 +30,15 @@ The first circuit missed at these crossings, which led to the present design. Tr
 
 ## Mismatch
 
-The rows cutoff_mismatch, peaking_mismatch (tt) and peaking_mismatch_corners, dc_gain_mismatch, fc_margin_mismatch and q_margin_mismatch run the tune testbench in ten fixed-seed samples at each corner in every sign-off run. The figures are from `signoff run signoff/hogpass.toml` on 2026-12-22 at commit 8bc3a4a.
+The rows cutoff_mismatch, peaking_mismatch (tt) and peaking_mismatch_corners, dc_gain_mismatch, fc_margin_mismatch and q_margin_mismatch run the tune testbench in ten fixed-seed samples at each corner in every sign-off run. The figures are from `signoff run signoff/hogpass.toml` on 2026-12-22 at commit 492bbc7.
 
 | Corner | Cutoff (MHz) | Peaking, worst (dB) | DC gain (dB) | fc code | q code | Least fc margin | Least q margin |
 |---|---|---|---|---|---|---|---|
-| tt | 245.9 to 254.6 | 0.001 | -0.35 to +0.50 | 15 to 18 | 9 to 11 | 13 | 9 |
-| ss_cold | 245.2 to 253.5 | 0.001 | -0.19 to +0.71 | 20 to 23 | 11 to 13 | 8 | 11 |
-| ff_hot | 247.7 to 253.8 | 0.000 | -0.67 to +0.03 | 9 to 12 | 13 to 15 | 9 | 13 |
+| tt | 244.8 to 252.7 | 0.000 | -0.24 to +0.37 | 15 to 20 | 9 to 12 | 11 | 9 |
+| ss_cold | 245.3 to 254.9 | 0.000 | +0.07 to +0.55 | 17 to 23 | 11 to 13 | 8 | 11 |
+| ff_hot | 245.7 to 254.0 | 0.000 | -0.64 to -0.02 | 12 to 17 | 14 to 16 | 12 | 14 |
 
-Each range includes the nominal run. Every sample met every row.
+The ranges are over the ten samples. Every sample met every row.
 
 ## DC gain under mismatch, in four attempts
 

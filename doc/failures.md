@@ -70,3 +70,27 @@ With the codes trimmed at 27 C and held, the cutoff at tt read -2.55 % at 0 C an
 | 4 | 39 % (1.57 kohm), as 3 | 1.26 | 2.13 | 2.12 |
 
 Attempt 1 missed at ss, 85 C and 1.89 V. The slope before the fix was about 0.09 %/C at ss and 0.02 %/C at ff, so a share that cancels one corner overshoots the other, and the supply added 0.64 % at ss (trimmed at 1.71 V) and 0.49 % at ff (trimmed at 1.89 V). Attempt 2 took the supply part down to 0.50 and 0.43 % by lengthening the cascodes, whose drain voltage had moved their threshold, but it also raised the slope at every corner, so a larger share was needed. Attempts 3 and 4 met the 2.5 % at every corner, and attempt 4, which puts ss and ff at 85 C equally far from the trim, is in the design.
+
+## Crossovers to balance the ladder's rails
+
+Swapping each tile's p and n rails at the centre of every row balanced the node wiring to about 0.1 %. The crossings, one net on metal 3 and the other on metal 4, cost 0.7 to 1 fF a side each, which added 6 to 15 fF to each node. They were replaced by alternating, tile to tile, which half is drawn on the outer row positions and the nearest rails, with the orders chosen from the extraction, which leaves about 0.26 %.
+
+## Straps over the tiles
+
+Metal 5 straps laid over the whole tile column added 11 to 17 fF a side to node 1, because every node rail under them couples up (about 0.035 fF per um of rail). vf and vss moved left of the tiles and feed each tile through a bar over empty space, and only vq stays over the load tiles.
+
+## Rail ends beside a p line
+
+With the supply lines placed in the bus as shields, the vf rails ended at the vf line just beside n1p but not n1n, which left 3 to 4 fF more vf coupling on the p side. The supply rails now stop short of the bus, and every shield line is vss.
+
+## Rails starting at their first contact
+
+The A devices sit at the row ends, so the A rails, mostly on the p side, started about 2 um earlier than the B rails and carried more wiring. Both signal rails of a pair now start at the first contact of either.
+
+## Long records out of memory
+
+The long records were killed for lack of memory after 14 minutes, during the block characterisations. ngspice keeps every analysis's plot, and each characterisation saved about 200 MB of node vectors from its five ladder copies, so 63 characterisations outgrew the machine's 23 GB. The records testbench now destroys all plots after each characterisation, once its figures have been read, and the process stays under 3 GB.
+
+## Node load fault missed by the model's cutoff at two corners
+
+The node load slip with its c pair uncrossed, aimed at the model's cutoff, moved it only at ff_hot (1.58 to 5.14 %). At tt and ss_cold the error fell (0.87 to 0.36 % and 0.46 to 0.20 %). Under the patch the model's node conductance rises about 25 times, to 0.76 to 0.88 of a unit's gm, and as it grows the model's -3 dB point first falls with the Q and then rises again as the node poles move out, crossing 250 MHz again near 0.75 gm. The model's DC gain falls by about 20 dB at every corner, so the model's DC gain is now held against the transistors' by a row of the project's own (model_dc_gain, at most 0.5 dB, 0.05 to 0.12 dB clean).

@@ -60,7 +60,7 @@ The drawn ladder alone (`signoff run signoff/hogpass_core.toml`, at commit 7ceb9
 
 ![Trimmed response at the three corners against the LC prototype](doc/response.png)
 
-The plot is made by `make plots` (the tune testbench at each corner, then `hogpass.plot`).
+The plot is made by `make plots` (the tune testbench at each corner, then `hogpass.plot`), here at commit be011ef.
 
 In the same runs `signoff/hogpass_core.toml` read SIGNOFF PASS, with both of its planted faults caught by LVS. `signoff/hogpass.toml` read SIGNOFF OPEN: all 27 rows were met, and three of its four planted faults were caught (the buffer's uncrossed cross pair by dc_gain, node 2 of the model given node 1's capacitance by model_cutoff, and the node load's uncrossed c pair by model_cutoff, at ff_hot, through the model's node conductance). The same node load patch aimed at dc_gain no longer reaches the macro's transistor testbenches, since they simulate the extracted ladder, and it stays as a listed miss in `signoff/pending`, which CI prints.
 

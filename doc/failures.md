@@ -94,3 +94,11 @@ The long records were killed for lack of memory after 14 minutes, during the blo
 ## Node load fault missed by the model's cutoff at two corners
 
 The node load slip with its c pair uncrossed, aimed at the model's cutoff, moved it only at ff_hot (1.58 to 5.14 %). At tt and ss_cold the error fell (0.87 to 0.36 % and 0.46 to 0.20 %). Under the patch the model's node conductance rises about 25 times, to 0.76 to 0.88 of a unit's gm, and as it grows the model's -3 dB point first falls with the Q and then rises again as the node poles move out, crossing 250 MHz again near 0.75 gm. The model's DC gain falls by about 20 dB at every corner, so the model's DC gain is now held against the transistors' by a row of the project's own (model_dc_gain, at most 0.5 dB, 0.05 to 0.12 dB clean).
+
+## Nodesets on every node
+
+Holding all 288 nodes of the macro testbench at the solution of a neighbouring code made Newton fail at fc code 21 from fc code 20 at ss_cold, and slowed the gmin stepping that followed from 2.8 s to 5 to 7 s. The code pins, the tap trees' switches and the string taps jump with the code, so a nodeset from another code holds them far from their new levels. They are left out, and from the remaining 62 nodes (bias, reference, regulators, vf, vq, ladder, buffer, vcm) Newton converges directly from a solution up to about eight codes away.
+
+## A reset drops every setting
+
+In ngspice 45 `alterparam` takes effect only on `reset`, and a reset rebuilds the circuit from the stored deck, which loses every `alter` and `option temp=` made since the load and ignores later edits to the deck file. The session now records those settings and replays them after each reset that loads new nodesets.

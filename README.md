@@ -25,7 +25,7 @@ The [datasheet](doc/datasheet.md) is the user guide: pins, operating conditions,
 
 ## Results
 
-Every figure below comes from the extracted ladder with the rest of the macro on its schematic netlists (estimated wire loads), from `signoff run signoff/hogpass.toml` at commit 492bbc7 on 2026-12-22, whose per-corner values are in `build/signoff/hogpass/spec/values.csv` after any run. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The drift, common-mode loop gain, code margin and model DC gain rows and the mismatch rows at ss_cold and ff_hot are the project's own; peaking under mismatch at tt and the stretch row are the specification's.
+Every figure below comes from the extracted ladder with the rest of the macro on its schematic netlists (estimated wire loads), in the CI run of `.ci/run` on a fresh clone with an empty HOME at commit 4c06400 on 2026-12-22 (`signoff run signoff/hogpass.toml`, whose values equal those of the same command at commit 492bbc7), whose per-corner values are in `build/signoff/hogpass/spec/values.csv` after any run. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The drift, common-mode loop gain, code margin and model DC gain rows and the mismatch rows at ss_cold and ff_hot are the project's own; peaking under mismatch at tt and the stretch row are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Every figure below comes from the extracted ladder with the rest of the macro on
 | model cutoff against transistors (%) | at most 3 | 0.87 | 0.46 | 1.58 | met, model |
 | model DC gain against transistors (dB) | at most 0.5 | 0.05 | 0.05 | 0.12 | met, model |
 
-The drawn ladder alone (`signoff run signoff/hogpass_core.toml`, at commit 7ceb9de) passes DRC in KLayout and Magic and LVS. Its integrators' common-mode gain, open loop at the ends of the cutoff and Q windows, is 0.70, 0.71 and 0.67 at tt, ss_cold and ff_hot against 0.8, and the worst difference between the p and n sides of a node is 0.26, 0.25 and 0.27 % against 0.5 %, a row of the project's own. Its node totals are 645, 1117 and 571 fF a side at tt, and the cell is 86.5 by 249.3 um (21,556 um2). The strap calculation and the node tables are in [the layout note](doc/layout.md), the crossings of the specification's ranges and the mismatch samples in [the corners note](doc/corners.md), and the cutoff over temperature in [the cutoff supply note](doc/supply.md).
+The drawn ladder alone (`signoff run signoff/hogpass_core.toml`, same CI run) passes DRC in KLayout and Magic and LVS. Its integrators' common-mode gain, open loop at the ends of the cutoff and Q windows, is 0.70, 0.71 and 0.67 at tt, ss_cold and ff_hot against 0.8, and the worst difference between the p and n sides of a node is 0.26, 0.25 and 0.27 % against 0.5 %, a row of the project's own. Its node totals are 645, 1117 and 571 fF a side at tt, and the cell is 86.5 by 249.3 um (21,556 um2). The strap calculation and the node tables are in [the layout note](doc/layout.md), the crossings of the specification's ranges and the mismatch samples in [the corners note](doc/corners.md), and the cutoff over temperature in [the cutoff supply note](doc/supply.md).
 
 ![Trimmed response at the three corners against the LC prototype](doc/response.png)
 
@@ -104,7 +104,7 @@ Other targets:
 
 While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`, and match the drawn ladder in seconds with `signoff extract signoff/hogpass_core.toml ladder`.
 
-CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. The macro's sign-off alone (`signoff run signoff/hogpass.toml -j 5`) took 1026 s at commit 492bbc7 on 8 cores shared with other simulations, and the drawn ladder's 52 s. Every operating point of the macro's testbenches starts from the nearest converged solution of the same session, so only a few in each testbench still need gmin stepping, and each testbench prints their count as `gmin_ops`. The model testbench keeps only the trim, the characterisation and the model's response, and its noise and HD3 comparisons run in `make records`.
+CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. On a fresh clone with an empty HOME it took 749 s on 8 cores (2026-12-22, commit 4c06400), against 1697 s at commit 48a80af before the changes below, and the macro's sign-off took 666 s of it. Every operating point of the macro's testbenches starts from the nearest converged solution of the same session, so only a few in each testbench still need gmin stepping, and each testbench prints their count as `gmin_ops`. The model testbench keeps only the trim, the characterisation and the model's response, and its noise and HD3 comparisons run in `make records`.
 
 ## Layout of the repository
 

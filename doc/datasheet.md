@@ -34,7 +34,7 @@ The driver's common mode must follow vcm. With en low vcm is at 0 V, so the serv
 
 Minimum, typical and maximum are over the three sign-off corners: tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). Typical is tt. Each figure is marked by its source:
 
-- E: the macro with its drawn and extracted ladder, the rest on its schematic netlists with estimated wire loads, from `signoff run signoff/hogpass.toml` at commit 492bbc7 (2026-12-22).
+- E: the macro with its drawn and extracted ladder, the rest on its schematic netlists with estimated wire loads, in the CI run of `.ci/run` on a fresh clone at commit 4c06400 (2026-12-22, `signoff run signoff/hogpass.toml`, whose values equal those of the same command at commit 492bbc7).
 - M: the Verilog-A model, characterised and compared with the transistors in one session at each corner by the model testbench of the same run.
 - E (100 samples): the same netlists in 100 mismatch samples at tt, from `make mismatch` started at commit 5e842e1 (see [the mismatch record](mismatch.md)).
 - R: the long records, `make records` at commit ae41519 at tt (see [the records](records.md)). These are model curves with transistor points from the same run.

@@ -57,7 +57,7 @@ The loops testbench breaks each loop at the regulator output of the whole macro,
 
 The same run reads a wake-up time (wake_us, the worst of the lowest, highest and trimmed codes) of 0.87 us at tt, 1.26 us at ss_cold and 0.79 us at ff_hot, and a supply current with en low (ipd_ua) of 0.004, 0.0006 and 0.60 uA.
 
-The input error of the cutoff regulator (fb less ref) is -0.98, -1.25 and -0.71 mV at tt, ss_cold and ff_hot at the trimmed codes and 1.71 V, and it moves by at most 0.11 mV from 1.71 to 1.89 V (supply testbench, which has since grown into the drift testbench, see the cutoff supply note; the drift testbench now reads -1.19 to -1.43 mV at fc code 23 and 1.71 V over 0 to 85 C). At fc code 25, three above the highest code in use, and 1.71 V at ss_cold, vf is 1.46 V and the error is -1.27 mV, so the pass device still regulates there.
+The input error of the cutoff regulator (fb less ref) is -0.98, -1.25 and -0.71 mV at tt, ss_cold and ff_hot at the trimmed codes and 1.71 V, and it moves by at most 0.11 mV from 1.71 to 1.89 V (supply testbench, which has since grown into the drift testbench, see the cutoff supply note; the drift testbench read -1.18 to -1.42 mV at fc code 23 and 1.71 V over 0 to 85 C in the CI run at commit 4c06400). At fc code 25, three above the highest code in use, and 1.71 V at ss_cold, vf is 1.46 V and the error is -1.27 mV, so the pass device still regulates there.
 
 ## Problems found and fixed
 

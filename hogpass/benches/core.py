@@ -12,8 +12,9 @@ from hogpass.spice import Session, SimulationError, signoff_files
 # vf and vq of the macro at fc and q codes (0, 0), (0, 31), (31, 0) and (31, 31). They are
 # the operating point of the macro's schematic at those codes, printed by a copy of the loops
 # deck (benches/loops.sp with its control block replaced by op and print v(vf) v(vq)) run as
-# `signoff sim CONFIG window --corner C --samples 0` at each corner. The strings and the bias set these
-# ends, so the table must be read again after any change to the strings, the bias or the regulators.
+# `signoff sim CONFIG window --corner C --samples 0` at each corner. The strings and the bias
+# set these ends, so the table must be read again after any change to the strings, the bias or
+# the regulators.
 WINDOW = {
     "tt": ((1.0142, 0.8286), (1.0142, 1.0077), (1.4147, 0.8703), (1.4147, 1.3963)),
     "ss_cold": ((1.1573, 0.9902), (1.1573, 1.1512), (1.5235, 1.0289), (1.5235, 1.5063)),
@@ -106,12 +107,13 @@ def run():
     # every end of the two windows
     worst = {name: 0.0 for name in PATHS}
     supply = {"vf": 0.0, "vq": 0.0}
+    sense = {"vf": "i(vsense_f)", "vq": "i(vsense_q)"}
     for (fc_code, q_code), (vf, vq) in zip(CODES, ends):
         session.run(f"alter vvf dc={vf}")
         session.run(f"alter vvq dc={vq}")
         session.run("op")
         level = float(np.real(session.vector("level")[0]))
-        current = {name: float(np.real(session.vector(f"i(vsense_{name[1]})")[0])) * 1e3 for name in supply}
+        current = {name: float(np.real(session.vector(vector)[0])) * 1e3 for name, vector in sense.items()}
         for name, value in current.items():
             supply[name] = max(supply[name], value)
         session.run("ac lin 1 1e3 1e3")

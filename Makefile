@@ -69,16 +69,20 @@ crossings: venv netlists layout model
 	signoff sim corners/crossings.toml unit loops startup powerdown wake tune cmgain drift \
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
-# Draw the ladder core in Magic. Magic exits 0 after a Tcl error, so the old GDS is removed
-# first and the new one must exist afterwards.
+# Draw every drawn cell in Magic, one script a cell. Magic exits 0 after a Tcl error, so the
+# old GDS is removed first and the new one must exist afterwards.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_CELLS := ladder
 
-layout:
+layout: $(LAYOUT_CELLS:%=layout-%)
+
+layout-%:
 	@mkdir -p build/layout
-	rm -f build/layout/ladder.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ladder.tcl < /dev/null
-	@test -s build/layout/ladder.gds || { echo "layout/ladder.tcl wrote no GDS"; exit 1; }
+	rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@grep "Magic DRC errors" build/layout/$*.log
+	@test -s build/layout/$*.gds || { cat build/layout/$*.log; echo "layout/$*.tcl wrote no GDS"; exit 1; }
 
 # Picture of the drawn ladder
 doc/ladder_layout.png: layout/ladder.tcl layout/plot.py

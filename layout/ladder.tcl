@@ -52,41 +52,7 @@ set rail_pitch 0.9
 set gap 0.3
 set out build/layout/ladder.gds
 
-snap internal
-units microns
-
-# The kit's generators need Magic's default units
-proc generate {device args} {
-    units default
-    set cell [magic::gencell_makecell sky130::$device {*}$args]
-    units microns
-    return $cell
-}
-
-proc g {v} { return [expr {round($v * 200) / 200.0}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [g [expr {min($x0, $x1)}]] [g [expr {min($y0, $y1)}]] [g [expr {max($x0, $x1)}]] [g [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc via {layer x y {s 0.26}} {
-    rect $layer [expr {$x - $s / 2}] [expr {$y - $s / 2}] [expr {$x + $s / 2}] [expr {$y + $s / 2}]
-    set h [expr {$s / 2}]
-    switch $layer {
-        m2contact {
-            rect metal1 [expr {$x - $h}] [expr {$y - $h - 0.03}] [expr {$x + $h}] [expr {$y + $h + 0.03}]
-        }
-        m3contact {
-            rect metal2 [expr {$x - $h - 0.05}] [expr {$y - $h}] [expr {$x + $h + 0.05}] [expr {$y + $h}]
-            rect metal3 [expr {$x - $h - 0.05}] [expr {$y - $h - 0.05}] [expr {$x + $h + 0.05}] [expr {$y + $h + 0.05}]
-        }
-        via3 {
-            rect metal3 [expr {$x - $h - 0.05}] [expr {$y - $h - 0.05}] [expr {$x + $h + 0.05}] [expr {$y + $h + 0.05}]
-            rect metal4 [expr {$x - $h - 0.05}] [expr {$y - $h - 0.05}] [expr {$x + $h + 0.05}] [expr {$y + $h + 0.05}]
-        }
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc line_x {name} {
     global bus bus_x0 bus_pitch
@@ -282,19 +248,6 @@ proc row {type x0 edge items strip_set gate_set tap_y} {
         incr index
     }
     return [expr {$x - $gap}]
-}
-
-proc tap {type x0 x1 y} {
-    if {$type eq "p"} {
-        rect psubstratepdiff $x0 $y $x1 [expr {$y + 0.5}]
-        rect psubstratepcontact [expr {$x0 + 0.1}] [expr {$y + 0.165}] [expr {$x1 - 0.1}] [expr {$y + 0.335}]
-    } else {
-        rect nsubstratendiff $x0 $y $x1 [expr {$y + 0.5}]
-        rect nsubstratencontact [expr {$x0 + 0.1}] [expr {$y + 0.165}] [expr {$x1 - 0.1}] [expr {$y + 0.335}]
-    }
-    rect locali [expr {$x0 + 0.05}] [expr {$y + 0.08}] [expr {$x1 - 0.05}] [expr {$y + 0.42}]
-    rect viali [expr {$x0 + 0.1}] [expr {$y + 0.165}] [expr {$x1 - 0.1}] [expr {$y + 0.335}]
-    rect metal1 [expr {$x0 + 0.05}] [expr {$y + 0.08}] [expr {$x1 - 0.05}] [expr {$y + 0.42}]
 }
 
 proc width_of {items} {
@@ -549,14 +502,5 @@ foreach entry $stack_log {
     puts [format "%-5s %-3s %5.2f um long at y %6.2f, %6.2f um from the port" $kind $name $length $y [expr {abs($y - $middle)}]]
 }
 
-# Write the GDS and report Magic's own DRC count
-select top cell
-drc catchup
-drc check
-drc catchup
-puts "Magic DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "  [llength $boxes] $why [lrange $boxes 0 1]" }
-file mkdir [file dirname $out]
-gds write $out
-puts "wrote $out"
+finish $out
 quit -noprompt

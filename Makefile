@@ -84,20 +84,25 @@ layout-%:
 	@grep "Magic DRC errors" build/layout/$*.log
 	@test -s build/layout/$*.gds || { cat build/layout/$*.log; echo "layout/$*.tcl wrote no GDS"; exit 1; }
 
-# Picture of the drawn ladder
+# Pictures of the drawn ladder, and of the other drawn cells side by side
 doc/ladder_layout.png: layout/ladder.tcl layout/plot.py
-	$(MAKE) layout
+	$(MAKE) layout-ladder
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ladder.gds $@
+
+doc/cells_layout.png: $(LAYOUT_CELLS:%=layout/%.tcl) layout/plot.py
+	$(MAKE) layout
+	$(KLAYOUT_PYTHON) layout/plot.py $(filter-out build/layout/ladder.gds,$(LAYOUT_CELLS:%=build/layout/%.gds)) $@
 
 unit-test: venv
 	$(PYTHON) -m pytest -q tests
 
-# Run every check of both configurations, print what is still pending, and fail on SIGNOFF FAIL
+# Run every check of the three configurations, print what is still pending, and fail on SIGNOFF FAIL
 signoff: venv netlists layout model
-	@echo "Running the whole sign-off of both configurations, about 30 minutes on 8 cores. Each testbench"
+	@echo "Running the whole sign-off of the three configurations, about 30 minutes on 8 cores. Each testbench"
 	@echo "writes its progress to a command.log under build/signoff/NAME/spec/BENCH/ as it runs."
 	status=0; \
 	signoff run signoff/hogpass_core.toml || status=1; \
+	signoff run signoff/hogpass_blocks.toml || status=1; \
 	signoff run signoff/hogpass.toml || status=1; \
 	echo "Pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status

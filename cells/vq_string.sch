@@ -54,7 +54,3 @@ C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RS[31:0] W=0.69 L=8.4 model=res
 C {lab_pin.sym} 900 -30 0 1 {name=l20 lab=vf,t31,t30,t29,t28,t27,t26,t25,t24,t23,t22,t21,t20,t19,t18,t17,t16,t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1}
 C {lab_pin.sym} 900 30 0 1 {name=l21 lab=t31,t30,t29,t28,t27,t26,t25,t24,t23,t22,t21,t20,t19,t18,t17,t16,t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1,t0}
 C {lab_pin.sym} 880 0 0 0 {name=l22 lab=vss}
-T {estimated tap wiring, 2 fF each, until the string is drawn} 1100 -100 0 0 0.25 0.25 {}
-C {capa.sym} 1100 0 0 0 {name=CW[31:0] m=1 value=2f}
-C {lab_pin.sym} 1100 -30 0 1 {name=l23 lab=t31,t30,t29,t28,t27,t26,t25,t24,t23,t22,t21,t20,t19,t18,t17,t16,t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1,t0}
-C {lab_pin.sym} 1100 30 0 1 {name=l24 lab=vss}

@@ -204,7 +204,3 @@ C {sky130_fd_pr/res_high_po.sym} 1440 300 0 0 {name=RS30 W=2.85 L=13.17 model=re
 C {lab_pin.sym} 1440 270 0 1 {name=l106 lab=t30}
 C {lab_pin.sym} 1440 330 0 1 {name=l107 lab=t31}
 C {lab_pin.sym} 1420 300 0 0 {name=l108 lab=vss}
-T {estimated tap wiring, 2 fF each, until the string is drawn} 1800 -100 0 0 0.2 0.2 {}
-C {capa.sym} 1800 0 0 0 {name=CW[31:1] m=1 value=2f}
-C {lab_pin.sym} 1800 -30 0 1 {name=l901 lab=t31,t30,t29,t28,t27,t26,t25,t24,t23,t22,t21,t20,t19,t18,t17,t16,t15,t14,t13,t12,t11,t10,t9,t8,t7,t6,t5,t4,t3,t2,t1}
-C {lab_pin.sym} 1800 30 0 1 {name=l902 lab=vss}

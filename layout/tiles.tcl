@@ -140,3 +140,101 @@ proc pad_reach {items} {
     }
     return $reach
 }
+
+# Draw every rail of a set on metal 2 from its first contact out to the metal 3 column of its
+# net, and record where the column must reach
+proc rails_to_columns {name columns} {
+    global sets landed rail_h reach
+    foreach net [dict get $sets($name) nets] {
+        if {[llength $landed($name,$net)] == 0} { continue }
+        set y [track $name $net]
+        set x [dict get $columns $net]
+        set xs [concat $landed($name,$net) $x]
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - $rail_h / 2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + $rail_h / 2}]
+        via m3contact $x $y 0.4
+        lappend reach($net) $y
+    }
+}
+
+# Draw the metal 3 columns over the span of their rails, and label the ports on them
+proc draw_columns {columns ports {width 0.5}} {
+    global reach
+    dict for {net x} $columns {
+        if {![info exists reach($net)]} { error "column $net has no rail" }
+        set lo [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.5}]
+        set hi [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
+        rect metal3 [expr {$x - $width / 2}] $lo [expr {$x + $width / 2}] $hi
+        if {$net in $ports} {
+            box values [g [expr {$x - $width / 2}]] [g [expr {$hi - 0.6}]] [g [expr {$x + $width / 2}]] [g $hi]
+            label $net c metal3
+        }
+    }
+}
+
+# One block tile from the bottom: ptap, nfet gate rails, nfet groups, middle rails, pfet
+# parts, pfet gate rails, ntaps. Each nfet group is a row on vss, and each pfet part a row
+# in its own nwell on its supply; groups and parts stand 3.2 um apart. The four rail sets
+# list their nets from the devices outwards, and every rail runs out to its net's column.
+# Returns the tile's top.
+proc block_tile {x0 y0 groups parts nets columns} {
+    global gap rail_pitch
+    lassign $nets ng nr pr pg
+    set n_width -3.2
+    set n_reach 0
+    foreach items $groups {
+        set n_width [expr {$n_width + [width_of $items] + 3.2}]
+        set n_reach [expr {max($n_reach, [pad_reach $items])}]
+    }
+    set p_width -3.2
+    set p_reach 0
+    foreach part $parts {
+        set p_width [expr {$p_width + [width_of [lindex $part 1]] + 3.2}]
+        set p_reach [expr {max($p_reach, [pad_reach [lindex $part 1]])}]
+    }
+    set inner [expr {max($n_width, $p_width)}]
+    set nx [expr {$x0 + 0.9 + ($inner - $n_width) / 2}]
+    set px [expr {$x0 + 0.9 + ($inner - $p_width) / 2}]
+
+    # rail sets
+    set n_edge [expr {$y0 + 0.42 + $gap + [llength $ng] * $rail_pitch + $n_reach}]
+    set p_edge [expr {$n_edge + 2 * $gap + ([llength $nr] + [llength $pr]) * $rail_pitch}]
+    set ntap_y [expr {$p_edge + $p_reach + [llength $pg] * $rail_pitch}]
+    rail_set n_gates $ng [expr {$y0 + 0.42 + [llength $ng] * $rail_pitch}] -1 {}
+    rail_set n_rails $nr [expr {$n_edge + $gap}] 1 {}
+    rail_set p_rails $pr [expr {$p_edge - $gap}] -1 {}
+    rail_set p_gates $pg [expr {$p_edge + $p_reach + $gap}] 1 {}
+
+    # nfet groups on one ptap, each strapped to the vss rails at both ends
+    set x $nx
+    foreach items $groups {
+        set x1 [row n $x $n_edge $items n_rails n_gates [expr {$y0 + 0.3}]]
+        foreach strap [list [expr {$x - 0.45}] [expr {$x1 + 0.45}]] {
+            set ry [land n_rails vss $strap]
+            rect metal1 [expr {$strap - 0.13}] [expr {$y0 + 0.2}] [expr {$strap + 0.13}] [expr {$ry + 0.16}]
+            via m2contact $strap $ry
+            if {"vss" in $ng} { via m2contact $strap [land n_gates vss $strap] }
+        }
+        set x [expr {$x1 + 3.2}]
+    }
+    if {[llength $groups]} { tap p [expr {$nx - 0.9}] [expr {$x - 3.2 + 0.9}] $y0 }
+
+    # pfet parts, each in its own nwell with its ntap strapped to its supply rail at both ends
+    set x $px
+    foreach part $parts {
+        lassign $part supply items
+        set px1 [row p $x $p_edge $items p_rails p_gates [expr {$ntap_y + 0.2}]]
+        tap n [expr {$x - 0.7}] [expr {$px1 + 0.7}] $ntap_y
+        rect nwell [expr {$x - 0.9}] [expr {$p_edge - 0.4}] [expr {$px1 + 0.9}] [expr {$ntap_y + 0.7}]
+        foreach strap [list [expr {$x - 0.45}] [expr {$px1 + 0.45}]] {
+            set ry [land p_rails $supply $strap]
+            rect metal1 [expr {$strap - 0.13}] [expr {$ry - 0.16}] [expr {$strap + 0.13}] [expr {$ntap_y + 0.3}]
+            via m2contact $strap $ry
+            if {$supply in $pg} { via m2contact $strap [land p_gates $supply $strap] }
+        }
+        set x [expr {$px1 + 3.2}]
+    }
+
+    foreach name {n_gates n_rails p_rails p_gates} { rails_to_columns $name $columns }
+    return [expr {$ntap_y + 1.3}]
+}

@@ -172,6 +172,15 @@ proc draw_columns {columns ports {width 0.5}} {
     }
 }
 
+# Widths of a block tile's nfet groups and pfet parts, 3.2 um apart
+proc block_widths {groups parts} {
+    set n_width -3.2
+    foreach items $groups { set n_width [expr {$n_width + [width_of $items] + 3.2}] }
+    set p_width -3.2
+    foreach part $parts { set p_width [expr {$p_width + [width_of [lindex $part 1]] + 3.2}] }
+    return [list $n_width $p_width]
+}
+
 # One block tile from the bottom: ptap, nfet gate rails, nfet groups, middle rails, pfet
 # parts, pfet gate rails, ntaps. Each nfet group is a row on vss, and each pfet part a row
 # in its own nwell on its supply; groups and parts stand 3.2 um apart. The four rail sets
@@ -180,18 +189,11 @@ proc draw_columns {columns ports {width 0.5}} {
 proc block_tile {x0 y0 groups parts nets columns} {
     global gap rail_pitch
     lassign $nets ng nr pr pg
-    set n_width -3.2
+    lassign [block_widths $groups $parts] n_width p_width
     set n_reach 0
-    foreach items $groups {
-        set n_width [expr {$n_width + [width_of $items] + 3.2}]
-        set n_reach [expr {max($n_reach, [pad_reach $items])}]
-    }
-    set p_width -3.2
+    foreach items $groups { set n_reach [expr {max($n_reach, [pad_reach $items])}] }
     set p_reach 0
-    foreach part $parts {
-        set p_width [expr {$p_width + [width_of [lindex $part 1]] + 3.2}]
-        set p_reach [expr {max($p_reach, [pad_reach [lindex $part 1]])}]
-    }
+    foreach part $parts { set p_reach [expr {max($p_reach, [pad_reach [lindex $part 1]])}] }
     set inner [expr {max($n_width, $p_width)}]
     set nx [expr {$x0 + 0.9 + ($inner - $n_width) / 2}]
     set px [expr {$x0 + 0.9 + ($inner - $p_width) / 2}]

@@ -80,11 +80,16 @@ C {lab_pin.sym} 580 -100 0 0 {name=l36 lab=core}
 C {lab_pin.sym} 620 -70 0 1 {name=l37 lab=degen}
 C {lab_pin.sym} 620 -100 0 1 {name=l38 lab=vss}
 T {K = 4 against M1} 640 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 20 0 0 {name=R1 W=1.41 L=9.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 20 0 0 {name=R1 W=1.41 L=4.09 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 -10 0 1 {name=l39 lab=degen}
-C {lab_pin.sym} 620 50 0 1 {name=l40 lab=degen_nd}
+C {lab_pin.sym} 620 50 0 1 {name=l40 lab=r1_mid}
 C {lab_pin.sym} 600 20 0 0 {name=l41 lab=vss}
 T {R1 and R1B make about 4 kohm and set I_b near 13 uA at tt} 640 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 20 0 0 {name=R1S W=1.41 L=4.09 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 -10 0 1 {name=l89 lab=r1_mid}
+C {lab_pin.sym} 900 50 0 1 {name=l90 lab=degen_nd}
+C {lab_pin.sym} 880 20 0 0 {name=l91 lab=vss}
+T {R1 drawn as two segments, each shortened by the second head's resistance, so that both sum to one 9.41 um device} 920 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 620 140 0 0 {name=R1B W=1 L=13.27 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 620 110 0 1 {name=l86 lab=degen_nd}
 C {lab_pin.sym} 620 170 0 1 {name=l87 lab=vss}

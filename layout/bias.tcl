@@ -168,6 +168,18 @@ head r1b 1 low degen_nd
 link r1b 1 2 high
 link r1b 2 3 low
 head r1b 3 high vss
+# Substrate tap beside the n diffusion segments, within the latch-up distance of them, and
+# down to the vss rail on metal 1
+set tx [expr {$x - 1.0}]
+lassign $ends(r1b) lo hi
+rect psubstratepdiff $tx $lo [expr {$tx + 0.5}] $hi
+rect psubstratepcontact [expr {$tx + 0.165}] [expr {$lo + 0.1}] [expr {$tx + 0.335}] [expr {$hi - 0.1}]
+rect locali [expr {$tx + 0.08}] [expr {$lo + 0.05}] [expr {$tx + 0.42}] [expr {$hi - 0.05}]
+rect viali [expr {$tx + 0.165}] [expr {$lo + 0.1}] [expr {$tx + 0.335}] [expr {$hi - 0.1}]
+set ry [land r_low vss [expr {$tx + 0.25}]]
+rect metal1 [expr {$tx + 0.08}] [expr {$ry - 0.16}] [expr {$tx + 0.42}] [expr {$hi - 0.05}]
+via m2contact [expr {$tx + 0.25}] $ry
+
 rails_to_columns r_low $columns
 rails_to_columns r_high $columns
 

@@ -20,8 +20,8 @@ xftree vdd vss fc0 fc1 fc2 fc3 fc4 vf ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 f
 + tap_tree
 xfregulator vdd vss en nbias vf_ref vf_sense vf_drive regulator
 
-* estimated wiring of the bias and cutoff nets, until the macro is drawn (the string's taps
-* carry theirs in the string cell)
+* estimated wiring of the bias and cutoff nets between the cells, until the macro is
+* assembled; each drawn cell's extraction carries the wiring inside it
 cwnbias nbias vss 10f
 cwpbias pbias vss 5f
 cwpcas pcas vss 5f
@@ -37,7 +37,7 @@ xqtree vdd vss q0 q1 q2 q3 q4 qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 
 + qt14 qt15 qt16 qt17 qt18 qt19 qt20 qt21 qt22 qt23 qt24 qt25 qt26 qt27 qt28 qt29 qt30 qt31 vq_ref tap_tree
 xqregulator vdd vss en nbias vq_ref vq vq_drive regulator
 
-* estimated wiring of vq across the ladder, until the macro is drawn
+* estimated wiring of vq between the regulator and the ladder, until the macro is assembled
 cwvq vq vss 50f
 
 * filter and buffer

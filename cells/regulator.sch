@@ -129,25 +129,12 @@ C {sky130_fd_pr/res_high_po.sym} 2200 -200 0 0 {name=RC W=1.41 L=5.3 model=res_h
 C {lab_pin.sym} 2200 -230 0 1 {name=l81 lab=pg}
 C {lab_pin.sym} 2200 -170 0 1 {name=l82 lab=pgc}
 C {lab_pin.sym} 2180 -200 0 0 {name=l83 lab=vss}
-T {4 x 1.84 pF, bottom plate on pgc} 2160 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 100 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2200 70 0 1 {name=l84 lab=n1}
-C {lab_pin.sym} 2200 130 0 1 {name=l85 lab=pgc}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 100 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2320 70 0 1 {name=l86 lab=n1}
-C {lab_pin.sym} 2320 130 0 1 {name=l87 lab=pgc}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 100 0 0 {name=CC3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2440 70 0 1 {name=l88 lab=n1}
-C {lab_pin.sym} 2440 130 0 1 {name=l89 lab=pgc}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 100 0 0 {name=CC4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2560 70 0 1 {name=l90 lab=n1}
-C {lab_pin.sym} 2560 130 0 1 {name=l91 lab=pgc}
 
 T {pass device} 2840 -330 0 0 0.3 0.3 {}
-T {W=400 carries 5 mA at 0.16 V with pg at 0.3 V, ss_cold.
+T {W=400 carries 5 mA at 0.16 V with pg at 0.3 V, ss_cold, in 10 um fingers.
 L=0.2 because at L=0.15 the off device leaks 2.6 uA
 per 100 um at ff_hot with the output clamped low.} 2840 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -200 0 0 {name=MP W=400 L=0.2 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -200 0 0 {name=MP W=400 L=0.2 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -230 0 1 {name=l92 lab=vdd}
 C {lab_pin.sym} 2920 -170 0 1 {name=l93 lab=out}
 C {lab_pin.sym} 2880 -200 0 0 {name=l94 lab=pg}
@@ -161,104 +148,14 @@ C {lab_pin.sym} 2920 100 0 1 {name=l99 lab=vss}
 
 T {damped decoupling} 3140 -330 0 0 0.3 0.3 {}
 T {At floor load the pass device and the copies leave out at a high
-impedance. 2.2 kohm in series with 55 pF sets the load seen above
-1.3 MHz, so the output pole stays above the crossover, and puts
-the zero of the branch well below the lowest crossover.} 3140 -300 0 0 0.2 0.2 {}
+impedance. 2.2 kohm in series with about 45 pF sets the load seen
+above 1.6 MHz, so the output pole stays above the crossover. The
+capacitance is nine thin-oxide capacitors, one under each MIM unit
+of the cell, and the three MIM units of the top row.} 3140 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3200 -200 0 0 {name=RZ W=1.41 L=8.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3200 -230 0 1 {name=l100 lab=out}
 C {lab_pin.sym} 3200 -170 0 1 {name=l101 lab=outz}
 C {lab_pin.sym} 3180 -200 0 0 {name=l102 lab=vss}
-T {30 x 1.84 pF} 3400 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 100 0 0 {name=CD1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3400 70 0 1 {name=l103 lab=outz}
-C {lab_pin.sym} 3400 130 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 100 0 0 {name=CD2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3520 70 0 1 {name=l105 lab=outz}
-C {lab_pin.sym} 3520 130 0 1 {name=l106 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 100 0 0 {name=CD3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3640 70 0 1 {name=l107 lab=outz}
-C {lab_pin.sym} 3640 130 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3760 100 0 0 {name=CD4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3760 70 0 1 {name=l109 lab=outz}
-C {lab_pin.sym} 3760 130 0 1 {name=l110 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3880 100 0 0 {name=CD5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3880 70 0 1 {name=l111 lab=outz}
-C {lab_pin.sym} 3880 130 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 100 0 0 {name=CD6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4000 70 0 1 {name=l113 lab=outz}
-C {lab_pin.sym} 4000 130 0 1 {name=l114 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4120 100 0 0 {name=CD7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4120 70 0 1 {name=l115 lab=outz}
-C {lab_pin.sym} 4120 130 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4240 100 0 0 {name=CD8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4240 70 0 1 {name=l117 lab=outz}
-C {lab_pin.sym} 4240 130 0 1 {name=l118 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4360 100 0 0 {name=CD9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4360 70 0 1 {name=l119 lab=outz}
-C {lab_pin.sym} 4360 130 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 100 0 0 {name=CD10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4480 70 0 1 {name=l121 lab=outz}
-C {lab_pin.sym} 4480 130 0 1 {name=l122 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 300 0 0 {name=CD11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3400 270 0 1 {name=l123 lab=outz}
-C {lab_pin.sym} 3400 330 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 300 0 0 {name=CD12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3520 270 0 1 {name=l125 lab=outz}
-C {lab_pin.sym} 3520 330 0 1 {name=l126 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 300 0 0 {name=CD13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3640 270 0 1 {name=l127 lab=outz}
-C {lab_pin.sym} 3640 330 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3760 300 0 0 {name=CD14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3760 270 0 1 {name=l129 lab=outz}
-C {lab_pin.sym} 3760 330 0 1 {name=l130 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3880 300 0 0 {name=CD15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3880 270 0 1 {name=l131 lab=outz}
-C {lab_pin.sym} 3880 330 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 300 0 0 {name=CD16 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4000 270 0 1 {name=l133 lab=outz}
-C {lab_pin.sym} 4000 330 0 1 {name=l134 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4120 300 0 0 {name=CD17 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4120 270 0 1 {name=l135 lab=outz}
-C {lab_pin.sym} 4120 330 0 1 {name=l136 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4240 300 0 0 {name=CD18 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4240 270 0 1 {name=l137 lab=outz}
-C {lab_pin.sym} 4240 330 0 1 {name=l138 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4360 300 0 0 {name=CD19 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4360 270 0 1 {name=l139 lab=outz}
-C {lab_pin.sym} 4360 330 0 1 {name=l140 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 300 0 0 {name=CD20 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4480 270 0 1 {name=l141 lab=outz}
-C {lab_pin.sym} 4480 330 0 1 {name=l142 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 500 0 0 {name=CD21 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3400 470 0 1 {name=l143 lab=outz}
-C {lab_pin.sym} 3400 530 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 500 0 0 {name=CD22 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3520 470 0 1 {name=l145 lab=outz}
-C {lab_pin.sym} 3520 530 0 1 {name=l146 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 500 0 0 {name=CD23 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3640 470 0 1 {name=l147 lab=outz}
-C {lab_pin.sym} 3640 530 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3760 500 0 0 {name=CD24 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3760 470 0 1 {name=l149 lab=outz}
-C {lab_pin.sym} 3760 530 0 1 {name=l150 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3880 500 0 0 {name=CD25 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3880 470 0 1 {name=l151 lab=outz}
-C {lab_pin.sym} 3880 530 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 500 0 0 {name=CD26 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4000 470 0 1 {name=l153 lab=outz}
-C {lab_pin.sym} 4000 530 0 1 {name=l154 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4120 500 0 0 {name=CD27 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4120 470 0 1 {name=l155 lab=outz}
-C {lab_pin.sym} 4120 530 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4240 500 0 0 {name=CD28 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4240 470 0 1 {name=l157 lab=outz}
-C {lab_pin.sym} 4240 530 0 1 {name=l158 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4360 500 0 0 {name=CD29 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4360 470 0 1 {name=l159 lab=outz}
-C {lab_pin.sym} 4360 530 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 500 0 0 {name=CD30 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4480 470 0 1 {name=l161 lab=outz}
-C {lab_pin.sym} 4480 530 0 1 {name=l162 lab=vss}
 
 T {power-down clamps} -60 680 0 0 0.3 0.3 {}
 T {Release n1 from ground, not from vdd. A low n1 holds M6 on and the
@@ -288,3 +185,78 @@ C {lab_pin.sym} 1820 770 0 1 {name=l187 lab=out}
 C {lab_pin.sym} 1780 800 0 0 {name=l188 lab=enb}
 C {lab_pin.sym} 1820 830 0 1 {name=l189 lab=vss}
 C {lab_pin.sym} 1820 800 0 1 {name=l190 lab=vss}
+T {6 x 1.21 pF, bottom plate on pgc} 2160 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 100 0 0 {name=CC1 model=cap_mim_m3_1 W=19.5 L=30.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 70 0 1 {name=l300 lab=n1}
+C {lab_pin.sym} 2200 130 0 1 {name=l301 lab=pgc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 100 0 0 {name=CC2 model=cap_mim_m3_1 W=19.5 L=30.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2320 70 0 1 {name=l302 lab=n1}
+C {lab_pin.sym} 2320 130 0 1 {name=l303 lab=pgc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 100 0 0 {name=CC3 model=cap_mim_m3_1 W=19.5 L=30.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2440 70 0 1 {name=l304 lab=n1}
+C {lab_pin.sym} 2440 130 0 1 {name=l305 lab=pgc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 100 0 0 {name=CC4 model=cap_mim_m3_1 W=19.5 L=30.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2560 70 0 1 {name=l306 lab=n1}
+C {lab_pin.sym} 2560 130 0 1 {name=l307 lab=pgc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 100 0 0 {name=CC5 model=cap_mim_m3_1 W=19.5 L=30.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2680 70 0 1 {name=l308 lab=n1}
+C {lab_pin.sym} 2680 130 0 1 {name=l309 lab=pgc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 100 0 0 {name=CC6 model=cap_mim_m3_1 W=19.5 L=30.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 70 0 1 {name=l310 lab=n1}
+C {lab_pin.sym} 2800 130 0 1 {name=l311 lab=pgc}
+T {3 x 1.21 pF, top plate on vss} 3400 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 100 0 0 {name=CD1 model=cap_mim_m3_1 W=19.5 L=30.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3400 70 0 1 {name=l312 lab=vss}
+C {lab_pin.sym} 3400 130 0 1 {name=l313 lab=outz}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 100 0 0 {name=CD2 model=cap_mim_m3_1 W=19.5 L=30.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3520 70 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 3520 130 0 1 {name=l315 lab=outz}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 100 0 0 {name=CD3 model=cap_mim_m3_1 W=19.5 L=30.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3640 70 0 1 {name=l316 lab=vss}
+C {lab_pin.sym} 3640 130 0 1 {name=l317 lab=outz}
+T {9 thin-oxide capacitors, 20 x 31.2 each, gate on outz} 3400 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 400 0 0 {name=CM1 W=31.2 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3420 370 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 3380 400 0 0 {name=l319 lab=outz}
+C {lab_pin.sym} 3420 430 0 1 {name=l320 lab=vss}
+C {lab_pin.sym} 3420 400 0 1 {name=l321 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 400 0 0 {name=CM2 W=31.2 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3720 370 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} 3680 400 0 0 {name=l323 lab=outz}
+C {lab_pin.sym} 3720 430 0 1 {name=l324 lab=vss}
+C {lab_pin.sym} 3720 400 0 1 {name=l325 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 400 0 0 {name=CM3 W=31.2 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4020 370 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 3980 400 0 0 {name=l327 lab=outz}
+C {lab_pin.sym} 4020 430 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 4020 400 0 1 {name=l329 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4300 400 0 0 {name=CM4 W=31.2 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4320 370 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 4280 400 0 0 {name=l331 lab=outz}
+C {lab_pin.sym} 4320 430 0 1 {name=l332 lab=vss}
+C {lab_pin.sym} 4320 400 0 1 {name=l333 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 400 0 0 {name=CM5 W=31.2 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 370 0 1 {name=l334 lab=vss}
+C {lab_pin.sym} 4580 400 0 0 {name=l335 lab=outz}
+C {lab_pin.sym} 4620 430 0 1 {name=l336 lab=vss}
+C {lab_pin.sym} 4620 400 0 1 {name=l337 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 700 0 0 {name=CM6 W=31.2 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3420 670 0 1 {name=l338 lab=vss}
+C {lab_pin.sym} 3380 700 0 0 {name=l339 lab=outz}
+C {lab_pin.sym} 3420 730 0 1 {name=l340 lab=vss}
+C {lab_pin.sym} 3420 700 0 1 {name=l341 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 700 0 0 {name=CM7 W=31.2 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3720 670 0 1 {name=l342 lab=vss}
+C {lab_pin.sym} 3680 700 0 0 {name=l343 lab=outz}
+C {lab_pin.sym} 3720 730 0 1 {name=l344 lab=vss}
+C {lab_pin.sym} 3720 700 0 1 {name=l345 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 700 0 0 {name=CM8 W=31.2 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4020 670 0 1 {name=l346 lab=vss}
+C {lab_pin.sym} 3980 700 0 0 {name=l347 lab=outz}
+C {lab_pin.sym} 4020 730 0 1 {name=l348 lab=vss}
+C {lab_pin.sym} 4020 700 0 1 {name=l349 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4300 700 0 0 {name=CM9 W=31.2 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4320 670 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} 4280 700 0 0 {name=l351 lab=outz}
+C {lab_pin.sym} 4320 730 0 1 {name=l352 lab=vss}
+C {lab_pin.sym} 4320 700 0 1 {name=l353 lab=vss}

@@ -22,7 +22,7 @@ To bias a consumer, copy M6 (nfet_01v8, W=4 L=2 nf=2, source at vss) on nbias, o
 | M1 | nfet_01v8 W=32 L=2 nf=8 | W/L of 16 holds the core in moderate inversion, so the corner spread fits 10 to 20 uA |
 | M2 | nfet_01v8 W=128 L=2 nf=32 | K = 4 against M1 |
 | M2C | nfet_01v8_lvt W=64 L=2 nf=16 | holds M2's drain about 0.2 V above its source at ss_cold, whatever vdd |
-| R1 | res_high_po W=1.41 L=9.41 | about 2.45 kohm of the 4 kohm that sets I_b (50 mV at tt) |
+| R1, R1S | res_high_po W=1.41 L=4.09 each, in series | about 2.45 kohm of the 4 kohm that sets I_b (50 mV at tt), as the drawn unit segments |
 | R1B | res_generic_nd W=1 L=13.27 | about 1.57 kohm, 39 % of the bias resistor, for the cutoff's temperature coefficient |
 | M3, M4, M5 | pfet_01v8_lvt W=60 L=2 nf=12 | M4 is the pbias device, M3 and M5 are its copies |
 | M3C, M5C | pfet_01v8_lvt W=120 L=1 nf=24 | wide for a low Vsg, so the copy below keeps its drain voltage, and at L 1 so that vdd does not move their threshold |
@@ -86,6 +86,37 @@ The slope before the change differed by corner (about 0.06 %/C at tt, 0.09 %/C a
 
 n diffusion has a corner spread of its own (10 % against about 14 % for res_high_po), so R_bias no longer tracks the strings exactly. The trimmed fc code moves by up to one code at the corners.
 
+## Layout
+
+The cell is drawn by `layout/bias.tcl` (`make layout-bias`) from the kit's device generators, in two tiles of device rows and a resistor block above them. Every net runs on a metal 2 rail beside its devices and joins a metal 3 column at the left edge, where the ports are labelled.
+
+| Group | Placement |
+|---|---|
+| M1, M2 | one row of 4-finger devices, M1's two among M2's eight in the order B B A B B B B A B B, so both share one centroid, with a dummy at each end |
+| M3, M4, M5 | 2-finger devices interdigitated as (M3 M4 M5 M5 M4 M3) three times, dummies at the ends |
+| M3C, M5C | 4-finger devices interdigitated as (M3C M5C M5C M3C) three times, dummies at the ends |
+| M2C | four 4-finger devices between dummies, beside M6 and the start-up and clamp devices |
+| RN, RP | side by side in one res_high_po array with a dummy at each side |
+| R1, R1S | two res_high_po unit segments in series, with a dummy at each side |
+| R1B | three res_generic_nd unit segments of 4.425 um in series, with a dummy at each side and a substrate tap beside them |
+
+Dummy devices have their gates on the well or substrate tap and all else on the supply, and dummy resistors have both heads on vss, so that LVS drops them. The PMOS mirrors and cascodes sit in one nwell, and the standard pfet devices of the start-up circuit in a second one, apart from the lvt implant.
+
+R1 is drawn as two segments so that its matching follows R1B's. Each res_high_po device carries one head of about 220 ohm at W=1.41, so two segments of 4.705 um would read about 280 ohm, or 7 % of the bias resistor, high. Each segment is therefore 4.09 um long, which sums to the single 9.41 um device within the model's nonlinear terms, and the schematic has the same two segments, R1 and R1S, so that LVS matches.
+
+## Block row
+
+The block's own testbench (`benches/blocks/bias.sp`) is the startup bench on one cell, run on the extraction with `signoff sim signoff/hogpass_blocks.toml bias --corner tt,ss_cold,ff_hot`. It compares the mean copy current after the enable edge with the design value of each corner (the `ibias_design` parameter of that corner, the schematic's value in the results above).
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| I_b against its design value (ibias_error_pct) | 0.10 % | 0.90 % | 0.69 % | at most 10 % |
+| slow ramp over enable edge (ibias_ratio) | 1.000 | 1.000 | 1.000 | 0.9 to 1.1 |
+| I_b, mean of all copies (ibias_ua) | 12.13 uA | 9.91 uA | 16.19 uA | |
+| enable edge to within 1 % for good (bias_wake_ns) | 709 ns | 789 ns | 654 ns | |
+
+The extracted cell settles about 0.1 us later after the enable edge than the schematic, because the wiring adds to the large gates that the cascode resistors charge.
+
 ## Design issues found and fixed
 
 | Failure | Cause | Fix |
@@ -95,4 +126,5 @@ n diffusion has a corner spread of its own (10 % against about 14 % for res_high
 | With the detector on nbias, I_b took about 0.3 us at tt and 0.65 us at ss_cold to settle (scratch transient) | nbias rises within nanoseconds of the kick, long before the large core gate has charged, so the injector let go too early | Detector moved to the core gate (M11) |
 | With M13 removed, ibias_ratio read 1.78 at tt, 1.33 at ss_cold and 24000 at ff_hot, where the ramp instance started by leakage alone (scratch copies of the deck) | A ratio of two leakage currents can land inside 0.9 to 1.1 by chance | The bench voids its run with an error when either instance delivers under 1 uA a copy |
 | I_b rose 2.7 % from 1.71 to 1.89 V at ss_cold (macro operating-point sweep, scratch) | M2 and the PMOS copies had vdd across them, with no cascode | Cascodes M2C, M3C and M5C, biased through RN and RP, and lvt PMOS devices for headroom |
+| The first drawing of R1B failed Magic's latch-up rule LU.2, with n diffusion more than 15 um from a substrate tap (`signoff run signoff/hogpass_blocks.toml --only drc`) | The resistor block stands above the device rows, whose substrate taps are at their feet | A substrate tap strip beside the R1B segments, tied to the vss rail |
 | A cascode on the M4 diode itself left it 0.1 V across at ff_hot, below its saturation voltage (scratch operating point) | With lvt devices at 85 C, Vsg of M4 is only 0.44 V, too little for two stacked devices | M4 stands alone as the diode, and RP sets pcas for the copies only |

@@ -18,7 +18,7 @@ set mos_w 31.2
 set mos_l 20
 set mim_w 19.5
 set mim_l 30.6
-set col_pitch 21.4
+set col_pitch 21.6
 set row_pitch 33.9
 
 # Make a device once and read its channel, bounding box and gate pads
@@ -345,13 +345,13 @@ set bottom [expr {$unit_y0 - $half_w}]
 set top [expr {[lindex $row_y 2] + $half_w}]
 
 # vss: the diffusion columns between units, run on metal 1 from the bottom tap to the top tap
-set strips [list [list [expr {$left - 0.6}] [expr {$left - 0.03}] [expr {$left - 0.6}] [expr {$left - 0.2}]]]
+set strips [list [list [expr {$left - 1.0}] [expr {$left - 0.03}] [expr {$left - 1.0}] [expr {$left - 0.2}]]]
 foreach c {0 1} {
     set a [expr {[lindex $col_x $c] + $half_l}]
     set b [expr {[lindex $col_x [expr {$c + 1}]] - $half_l}]
     lappend strips [list [expr {$a + 0.03}] [expr {$b - 0.03}] [expr {$a + 0.3}] [expr {$b - 0.3}]]
 }
-lappend strips [list [expr {$right + 0.03}] [expr {$right + 0.6}] [expr {$right + 0.2}] [expr {$right + 0.6}]]
+lappend strips [list [expr {$right + 0.03}] [expr {$right + 1.0}] [expr {$right + 0.2}] [expr {$right + 1.0}]]
 set tap_ys [list [expr {$bottom - 1.4}]]
 foreach r {0 1} { lappend tap_ys [expr {[lindex $row_y $r] + $half_w + 0.85}] }
 lappend tap_ys [expr {$top + 0.9}]
@@ -363,6 +363,25 @@ foreach strip $strips {
     }
 }
 foreach ty $tap_ys { tap p [expr {$left - 0.6}] [expr {$right + 0.6}] $ty }
+
+# Substrate taps beside every source and drain, so that no n diffusion lies farther than
+# the latch-up distance from a tap
+set tap_cols [list [list [expr {$left - 0.97}] [expr {$left - 0.56}]] [list [expr {$right + 0.56}] [expr {$right + 0.97}]]]
+foreach c {0 1} {
+    lappend tap_cols [list [expr {[lindex $col_x $c] + $half_l + 0.56}] [expr {[lindex $col_x [expr {$c + 1}]] - $half_l - 0.56}]]
+}
+foreach uy $row_y {
+    set y0 [expr {$uy - $half_w}]
+    set y1 [expr {$uy + $half_w}]
+    foreach col $tap_cols {
+        lassign $col t0 t1
+        set tx [expr {($t0 + $t1) / 2}]
+        rect psubstratepdiff $t0 $y0 $t1 $y1
+        rect psubstratepcontact [expr {$tx - 0.085}] [expr {$y0 + 0.1}] [expr {$tx + 0.085}] [expr {$y1 - 0.1}]
+        rect locali [expr {$tx - 0.17}] [expr {$y0 + 0.05}] [expr {$tx + 0.17}] [expr {$y1 - 0.05}]
+        rect viali [expr {$tx - 0.085}] [expr {$y0 + 0.1}] [expr {$tx + 0.085}] [expr {$y1 - 0.1}]
+    }
+}
 
 # outz: the gate rows on a metal 2 strap in each channel, out to the bus
 foreach r {0 1} {

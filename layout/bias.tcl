@@ -14,8 +14,8 @@ set r1_segment 4.09
 set r1b_segment 4.425
 
 # Devices, as in the schematic
-set m12 [unit n {w 32 l 2 nf 8} 4 ""]
-set m12d [unit n {w 32 l 2 nf 8} 1 ""]
+set core_unit [unit n {w 32 l 2 nf 8} 4 ""]
+set core_dummy [unit n {w 32 l 2 nf 8} 1 ""]
 set mirror [unit p {w 60 l 2 nf 12} 2]
 set mirror_d [unit p {w 60 l 2 nf 12} 1]
 set cascode [unit p {w 120 l 1 nf 24} 4]
@@ -25,7 +25,7 @@ set m2c_d [unit n {w 64 l 2 nf 16} 1]
 set m6 [unit n {w 4 l 2 nf 2} 2 ""]
 set m11 [unit n {w 2 l 2 nf 1} 1 ""]
 set m8 [unit n {w 0.5 l 0.5 nf 1} 1 ""]
-set m12k [unit n {w 0.42 l 0.5 nf 1} 1 ""]
+set m12 [unit n {w 0.42 l 0.5 nf 1} 1 ""]
 set clamp [unit n {w 1 l 0.5 nf 1} 1 ""]
 set m7 [unit p {w 1 l 0.5 nf 1} 1 ""]
 set m9 [unit p {w 0.42 l 0.5 nf 1} 1 ""]
@@ -66,9 +66,9 @@ foreach name $names {
 }
 
 # Core and mirrors: the 1 : 4 pair common-centroid, and M3, M4 and M5 interdigitated
-set dn [list $m12d tap vss vss]
-set a [list $m12 core core vss]
-set b [list $m12 core m2d degen]
+set dn [list $core_dummy tap vss vss]
+set a [list $core_unit core core vss]
+set b [list $core_unit core m2d degen]
 set core_row [list $dn $b $b $a $b $b $b $b $a $b $b $dn]
 set dp [list $mirror_d tap vdd vdd]
 set m3 [list $mirror pbias m3d vdd]
@@ -85,7 +85,7 @@ set dc [list $m2c_d tap vss vss]
 set c [list $m2c ncas pcas m2d]
 set cascode_n [list $dc $c $c $c $c $dc]
 set small_n [list [list $m6 nbias nbias vss] [list $m11 core kick vss] [list $m8 en en_n vss] \
-    [list $m12k en_n kick vss] [list $clamp kick pbias vss] [list $clamp en_n core vss] [list $clamp en_n nbias vss]]
+    [list $m12 en_n kick vss] [list $clamp kick pbias vss] [list $clamp en_n core vss] [list $clamp en_n nbias vss]]
 set dq [list $cascode_d tap vdd vdd]
 set m3c [list $cascode pcas ncas m3d]
 set m5c [list $cascode pcas nbias m5d]

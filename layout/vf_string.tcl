@@ -186,10 +186,14 @@ rail $cx0 $jog $fd_y
 rail $fx0 $jog $feed_fd
 rect metal2 [expr {$jog - 0.15}] [expr {$feed_fd - 0.15}] [expr {$jog + 0.15}] [expr {$fd_y + 0.15}]
 
-# Well and its tap to vdd
+# Well with a tap under the feed and over the cascode, both to vdd on the right
 set wx0 [expr {$dev_x - 1.2}]
 set wx1 [expr {$jog + 1.2}]
+set top_well_tap [expr {$nwell_top - 0.7}]
+set nwell_top [expr {$nwell_top + 0.5}]
 tap n [expr {$wx0 + 0.4}] [expr {$wx1 - 0.4}] $well_tap
+tap n [expr {$wx0 + 0.4}] [expr {$wx1 - 0.4}] $top_well_tap
+rect metal1 [expr {$wx1 - 0.85}] [expr {$well_tap + 0.08}] [expr {$wx1 - 0.45}] [expr {$top_well_tap + 0.42}]
 rect nwell $wx0 [expr {$well_tap - 0.4}] $wx1 $nwell_top
 port vdd [expr {$wx0 + 0.45}] [expr {$well_tap + 0.08}] [expr {$wx1 - 0.45}] [expr {$well_tap + 0.42}] metal1
 

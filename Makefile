@@ -73,7 +73,7 @@ crossings: venv netlists layout model
 # old GDS is removed first and the new one must exist afterwards.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-LAYOUT_CELLS := ladder vf_string vq_string tap_tree reference buffer cm_reference
+LAYOUT_CELLS := ladder bias reference vf_string vq_string tap_tree regulator buffer cm_reference
 
 layout: $(LAYOUT_CELLS:%=layout-%)
 

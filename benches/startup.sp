@@ -70,12 +70,9 @@ cwirec2 pcas2 supply 100f
 
 .control
 set num_threads=1
-save v(ramp) v(enable) i(vcell1) i(vcell2)
+save v(ramp) v(enable) i(vcell1) i(vcell2) v(nbias2) v(pbias2) v(xedge.core) v(xedge.degen) v(xedge.kick)
 + i(vnsense1a) i(vnsense1b) i(vnsense1c) i(vnsense1d) i(vpsense1a) i(vpsense1b) i(vpsense1c) i(vpsense1d)
 + i(vnsense2a) i(vnsense2b) i(vnsense2c) i(vnsense2d) i(vpsense2a) i(vpsense2b) i(vpsense2c) i(vpsense2d)
-
-* Probe the start-up branch by the schematic's device names
-save v(nbias2) v(pbias2) v(xedge.core) v(xedge.degen) v(xedge.kick) @m.xedge.xm9.msky130_fd_pr__pfet_01v8[id] @m.xedge.xm13.msky130_fd_pr__nfet_01v8[id]
 
 * Run both instances together
 tran 10n 250u 0 100n
@@ -94,8 +91,6 @@ meas tran edge_total avg total2 from=240u to=250u
 meas tran edge_nsum avg nsum2 from=240u to=250u
 meas tran edge_psum avg psum2 from=240u to=250u
 meas tran edge_cell avg i(vcell2) from=240u to=250u
-meas tran edge_pullup avg @m.xedge.xm9.msky130_fd_pr__pfet_01v8[id] from=240u to=250u
-meas tran edge_injector avg @m.xedge.xm13.msky130_fd_pr__nfet_01v8[id] from=240u to=250u
 meas tran edge_kick avg v(xedge.kick) from=240u to=250u
 meas tran nbias_v avg v(nbias2) from=240u to=250u
 meas tran pbias_v avg v(pbias2) from=240u to=250u
@@ -124,8 +119,6 @@ let inbias_ua = 1e6 * edge_nsum / 4
 let ipbias_ua = 1e6 * edge_psum / 4
 let icell_ua = 1e6 * edge_cell
 let ioff_na = 1e9 * edge_off
-let istartup_na = 1e9 * abs(edge_pullup)
-let iinjector_pa = 1e12 * abs(edge_injector)
 let kick_mv = 1e3 * edge_kick
 let degen_mv = 1e3 * edge_degen
 let bias_wake_ns = 1e9 * (edge_settled - edge_time)
@@ -143,8 +136,6 @@ echo "inbias_ua = $&inbias_ua"
 echo "ipbias_ua = $&ipbias_ua"
 echo "icell_ua = $&icell_ua"
 echo "ioff_na = $&ioff_na"
-echo "istartup_na = $&istartup_na"
-echo "iinjector_pa = $&iinjector_pa"
 echo "kick_mv = $&kick_mv"
 echo "degen_mv = $&degen_mv"
 echo "ramp_half_v = $&ramp_half_v"

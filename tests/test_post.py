@@ -185,3 +185,37 @@ def test_loops_with_unequal_frequencies_raise(tmp_path):
     write_table(path, ["frequency", "ti_re", "ti_im"], data.T)
     with pytest.raises(MeasureError, match="differ"):
         loops_post.figures(tmp_path)
+
+
+# bias
+
+LOG = "ibias_ratio = 1\nramp_ua = 12.1\nibias_ua = 12.127\ninbias_ua = 12.4\n"
+
+
+def test_bias_error_against_design():
+    from hogpass.benches import bias_post
+    assert bias_post.figures(LOG, 12.14)["ibias_error_pct"] == pytest.approx(0.107, abs=1e-3)
+    assert bias_post.figures(LOG, 6.07)["ibias_error_pct"] == pytest.approx(99.8, abs=0.1)
+    assert bias_post.figures(LOG, 24.254)["ibias_error_pct"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_bias_reads_only_ibias_ua():
+    from hogpass.benches import bias_post
+    assert bias_post.printed_ibias_ua("ramp_ua = 99\n" + LOG) == pytest.approx(12.127)
+
+
+@pytest.mark.parametrize("text", ["", "ramp_ua = 12.1\n", "ibias_ua = nan\n", "ibias_ua = -3\n",
+                                  "ibias_ua = twelve\n", LOG + "ibias_ua = 12.2\n"])
+def test_bias_refuses_a_missing_or_garbled_figure(text):
+    from hogpass.benches import bias_post
+    with pytest.raises(MeasureError):
+        bias_post.printed_ibias_ua(text)
+
+
+def test_bias_needs_its_design_value(monkeypatch):
+    from hogpass.benches import bias_post
+    monkeypatch.delenv("SIGNOFF_IBIAS_DESIGN", raising=False)
+    with pytest.raises(MeasureError):
+        bias_post.design_ua()
+    monkeypatch.setenv("SIGNOFF_IBIAS_DESIGN", "9.82e-06")
+    assert bias_post.design_ua() == pytest.approx(9.82)

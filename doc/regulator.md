@@ -2,7 +2,7 @@
 
 The regulator makes one inverter supply of the filter from vdd. Two instances are used: one makes Vf, the supply of every transconductor inverter, and one makes Vq, the supply of the c inverters. Both are the same cell, so it is sized for the union of their ranges (output 0.55 to 1.55 V, load from its own floor load up to 5 mA).
 
-The error amplifier is a two-stage Miller amplifier. An nfet_01v8_lvt pair with an lvt PMOS mirror drives an lvt PMOS common-source stage, whose drain is the gate of a pfet_01v8 pass device and is pulled down by a sink of six bias copies. A Miller capacitor with a nulling resistor spans the second stage. The output carries a floor load of seven bias copies and a damped decoupling branch (a poly resistor in series with MIM capacitance). A small second input pair with a built-in offset boosts the slew rate during wake-up and is off near balance. Every bias current comes from copies of the shared bias diode (nfet_01v8 W=4 L=2 nf=2) on a local bias node that en disconnects and grounds.
+The error amplifier is a two-stage Miller amplifier. An nfet_01v8_lvt pair with an lvt PMOS mirror drives an lvt PMOS common-source stage, whose drain is the gate of a pfet_01v8 pass device and is pulled down by a sink of six bias copies. A Miller capacitor with a nulling resistor spans the second stage. The output carries a floor load of seven bias copies and a damped decoupling branch (a poly resistor in series with thin-oxide and MIM capacitance). A small second input pair with a built-in offset boosts the slew rate during wake-up and is off near balance. Every bias current comes from copies of the shared bias diode (nfet_01v8 W=4 L=2 nf=2) on a local bias node that en disconnects and grounds.
 
 The second stage holds n1, the first stage's output, one lvt Vsg below vdd, just as the mirror holds its diode node dio. Both nodes therefore move with vdd together, and the systematic offset does not depend on the supply. The earlier NMOS second stage behind a level-shifting follower held n1 at a fixed level above vss while dio followed vdd, which moved the offset by about 5 mV over the supply range.
 
@@ -98,9 +98,11 @@ The loops testbench breaks each loop at the regulator output of the whole macro,
 | vq, 31 and 0 | 72.4 deg, 6.3 MHz | 67.7 deg, 4.8 MHz | 74.5 deg, 6.8 MHz |
 | vq, 0 and 31 | 80.9 deg, 4.3 MHz | 82.7 deg, 3.3 MHz | 83.2 deg, 5.7 MHz |
 
+With the regulator on its schematic in the same configuration (`signoff sim signoff/hogpass.toml loops --corner tt`), the worst margins at tt are 57.9 and 72.3 deg, so the regulator's own wiring moves them by less than 0.1 deg. They fell from the scratch runs in the decoupling section because the strings, tap trees and other cells are now simulated from their extractions.
+
 The same run reads a supply current with en low (ipd_ua) of 0.0047, 0.00087 and 0.595 uA at tt, ss_cold and ff_hot.
 
-The wake testbench on the same configuration (`signoff sim build/work/regulator/macro.toml wake --corner tt,ss_cold,ff_hot -j 2`, same commit) reads a wake-up time (wake_us, the worst of the lowest, highest and trimmed codes) of 0.89 us at tt, 1.25 us at ss_cold and 1.03 us at ff_hot. The 40 to 49 pF behind RZ charges as fast as the 55 pF did.
+The wake testbench on the same configuration (`signoff sim build/work/regulator/macro.toml wake --corner tt,ss_cold,ff_hot -j 2`, same commit) reads a wake-up time (wake_us, the worst of the lowest, highest and trimmed codes) of 0.89 us at tt, 1.25 us at ss_cold and 1.03 us at ff_hot. The former design, with the other cells on their schematics, read 0.87, 1.26 and 0.79 us.
 
 The block testbench (`benches/blocks/regulator.sp`) holds the regulator alone, tied as the Q regulator (fb on out), with ref through 10 kohm of the kit's poly and 15 uA of bias into a copy of the bias diode. The loop is broken at the output as in the loops testbench and measured at ref 0.9 and 1.4 V, each at floor load (nothing added) and at 5 mA drawn by a 1 : 40 mirror of nfet_01v8. From `signoff sim signoff/hogpass_blocks.toml regulator --corner tt,ss_cold,ff_hot -j 2` on the extraction at commit 2bf5401:
 

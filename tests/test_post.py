@@ -219,3 +219,34 @@ def test_bias_needs_its_design_value(monkeypatch):
         bias_post.design_ua()
     monkeypatch.setenv("SIGNOFF_IBIAS_DESIGN", "9.82e-06")
     assert bias_post.design_ua() == pytest.approx(9.82)
+
+
+# regulator alone
+
+def write_regulator(folder, loads):
+    for (level, load), farads in loads.items():
+        tv, ti, _ = injections(F, 1000, 1e4, 1.0, 100.0, farads)
+        suffix = f"{level}_{load}.txt"
+        write_table(folder / f"reg_tv_{suffix}", ["frequency", "tv_re", "tv_im"], [F, tv.real, tv.imag])
+        write_table(folder / f"reg_ti_{suffix}", ["frequency", "ti_re", "ti_im"], [F, ti.real, ti.imag])
+
+
+@pytest.mark.parametrize("worst", [("0.9", "0"), ("1.4", "125u")])
+def test_regulator_reports_the_worst_of_its_four_cases(tmp_path, worst):
+    from hogpass.benches import regulator_post
+    loads = {(level, load): 1e-9 for level in regulator_post.LEVELS for load in regulator_post.LOADS}
+    loads[worst] = 8e-9
+    write_regulator(tmp_path, loads)
+    figures = regulator_post.figures(tmp_path)
+    exact = lambda x: injections(np.array([x]), 1000, 1e4, 1.0, 100.0, 8e-9)[2][0]
+    assert figures["phase_margin_deg"] == pytest.approx(known_margin(exact)[1], abs=0.2)
+    tag = f"ref{worst[0].replace('.', 'v')}_{regulator_post.LOADS[worst[1]]}"
+    assert figures["phase_margin_deg"] == figures[f"phase_margin_deg_{tag}"]
+
+
+def test_regulator_with_a_missing_record_raises(tmp_path):
+    from hogpass.benches import regulator_post
+    write_regulator(tmp_path, {(level, load): 1e-9 for level in regulator_post.LEVELS for load in regulator_post.LOADS})
+    (tmp_path / "reg_ti_1.4_0.txt").unlink()
+    with pytest.raises(MeasureError):
+        regulator_post.figures(tmp_path)

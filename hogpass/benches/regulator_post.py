@@ -1,11 +1,7 @@
 """Regulator phase margins from its own testbench's records."""
 
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from hogpass import bench, measure  # noqa: E402
+from hogpass import bench, measure
+from hogpass.benches.loops_post import injected_loop_gain
 
 LEVELS = ("0.9", "1.4")
 LOADS = {"0": "floor", "125u": "5ma"}
@@ -17,14 +13,7 @@ def figures(folder):
     for level in LEVELS:
         for load, name in LOADS.items():
             suffix = f"{level}_{load}.txt"
-            voltage = measure.read_columns(folder / f"reg_tv_{suffix}", ["frequency", "tv_re", "tv_im"])
-            current = measure.read_columns(folder / f"reg_ti_{suffix}", ["frequency", "ti_re", "ti_im"])
-            if len(voltage["frequency"]) != len(current["frequency"]):
-                raise measure.MeasureError(f"the two injections at ref {level} V, {name} load differ in length")
-            tv = voltage["tv_re"] + 1j * voltage["tv_im"]
-            ti = current["ti_re"] + 1j * current["ti_im"]
-            f = voltage["frequency"]
-            gain = (tv * ti - 1) / (tv + ti + 2)
+            f, gain = injected_loop_gain(folder / f"reg_tv_{suffix}", folder / f"reg_ti_{suffix}")
             margin = measure.phase_margin_deg(f, gain)
             crossover = measure.crossover_hz(f, gain)
             bench.progress(f"ref {level} V, {name} load: {margin:.1f} deg at {crossover / 1e6:.2f} MHz")

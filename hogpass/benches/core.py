@@ -10,15 +10,15 @@ from hogpass.benches.cmgain import OPEN_LOOP, PATHS, gains
 from hogpass.spice import Session, SimulationError, signoff_files
 
 # vf and vq of the macro at fc and q codes (0, 0), (0, 31), (31, 0) and (31, 31). They are
-# the operating point of the macro's schematic at those codes, printed by a copy of the loops
-# deck (benches/loops.sp with its control block replaced by op and print v(vf) v(vq)) run as
-# `signoff sim CONFIG window --corner C --samples 0` at each corner. The strings and the bias
-# set these ends, so the table must be read again after any change to the strings, the bias or
-# the regulators.
+# the operating point of the macro with its drawn cells extracted, printed by a copy of the
+# loops deck (benches/loops.sp with its control block replaced by op and print v(vf) v(vq))
+# run as `signoff sim CONFIG window --corner C --samples 0` at each corner. The strings and
+# the bias set these ends, so the table must be read again after any change to the strings,
+# the bias or the regulators.
 WINDOW = {
-    "tt": ((1.0142, 0.8286), (1.0142, 1.0077), (1.4147, 0.8703), (1.4147, 1.3963)),
-    "ss_cold": ((1.1573, 0.9902), (1.1573, 1.1512), (1.5235, 1.0289), (1.5235, 1.5063)),
-    "ff_hot": ((0.8454, 0.6235), (0.8455, 0.8381), (1.3158, 0.6712), (1.3159, 1.2942)),
+    "tt": ((1.0142, 0.8285), (1.0142, 1.0077), (1.4148, 0.8702), (1.4149, 1.3965)),
+    "ss_cold": ((1.1600, 0.9933), (1.1600, 1.1539), (1.5254, 1.0319), (1.5254, 1.5082)),
+    "ff_hot": ((0.8432, 0.6206), (0.8433, 0.8358), (1.3149, 0.6683), (1.3150, 1.2932)),
 }
 CODES = ((0, 0), (0, 31), (31, 0), (31, 31))
 CAP_HZ = 100e6

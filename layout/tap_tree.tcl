@@ -1,35 +1,23 @@
 # Hogpass tap tree
 
-# Column pitch, row pitch of the first column and the places in a column (um): substrate
-# tap, nfet, bit line, inverted bit line, well edge, pfet, well tap, output jog
-set column 7.0
-set row 3.2
-set x_ptap 0.0
+# Row pitches of the gates and of the logic, track pitch, and the places in a column (um):
+# substrate tap, nfet, first track, and the pfet and well tap after the column's tracks
+set gate_pitch 4.0
+set logic_pitch 2.2
+set track_pitch 0.75
 set x_n 1.6
-set x_b 2.1
-set x_bn 2.9
-set x_well 2.6
-set x_p 3.5
-set x_ntap 4.4
-set x_jog 5.8
-set foot -3.5
+set x_track 2.4
 set out build/layout/tap_tree.gds
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Make a device and read its channel and its top gate pad
-proc device {type w} {
-    if {$type eq "p"} {
-        set cell [generate sky130_fd_pr__pfet_01v8 w $w l 0.15 nf 1 guard 0 botc 0]
-        set channel pfet
-    } else {
-        set cell [generate sky130_fd_pr__nfet_01v8 w $w l 0.15 nf 1 guard 0 botc 0]
-        set channel nfet
-    }
+# Make a device and read its channel centre and its top gate pad
+proc device {model w l} {
+    set cell [generate sky130_fd_pr__$model w $w l $l nf 1 guard 0 botc 0]
     load $cell
     select top cell
     box values -100 -100 100 100
-    select area $channel
+    select area [expr {[string match nfet* $model] ? "ndiff" : "pdiff"}]
     lassign [select bbox] x0 y0 x1 y1
     select clear
     select area metal1
@@ -51,10 +39,75 @@ proc place {d x y} {
     return $gy
 }
 
-# Gate via out to a bit line on metal 3
-proc to_line {x y line} {
-    rect metal2 [expr {min($x, $line) - 0.18}] [expr {$y - 0.13}] [expr {max($x, $line) + 0.18}] [expr {$y + 0.13}]
-    via m3contact $line $y 0.32
+# Column layout: tracks in the given order, then the well, the pfet and the well tap
+proc column {x0 names} {
+    global x_n x_track track_pitch
+    set tracks {}
+    set i 0
+    foreach name $names {
+        dict set tracks $name [expr {$x0 + $x_track + $i * $track_pitch}]
+        incr i
+    }
+    set xp [expr {$x0 + $x_track + ($i - 1) * $track_pitch + 1.5}]
+    return [dict create x0 $x0 xn [expr {$x0 + $x_n}] xp $xp ntap [expr {$xp + 0.9}] \
+        well [expr {$xp - 0.9}] jog [expr {$xp + 2.3}] tracks $tracks]
+}
+
+# Join a pad at x, y to a track on metal 3 by a metal 2 stub. A track is drawn later
+# over the span of its joins, so each join is recorded under the net's name.
+proc join_track {col net x y} {
+    global spans
+    set tx [dict get $col tracks [lindex [split $net :] 0]]
+    rect metal2 [expr {min($x, $tx) - 0.18}] [expr {$y - 0.13}] [expr {max($x, $tx) + 0.18}] [expr {$y + 0.13}]
+    via m3contact $tx $y 0.32
+    dict lappend spans $net [list $tx $y]
+}
+
+# Logic row: an nfet and a pfet on one gate net. The nfet's left pad is vss or a net, its
+# right pad a net; the pfet's left pad is a net and its right pad vdd.
+proc logic_row {col y gate n_left n_right p_left} {
+    global logic_n logic_p
+    set xn [dict get $col xn]
+    set xp [dict get $col xp]
+    set gn [place $logic_n $xn $y]
+    set gp [place $logic_p $xp $y]
+    rect metal2 [expr {$xn - 0.18}] [expr {min($gn, $gp) - 0.13}] [expr {$xp + 0.18}] [expr {max($gn, $gp) + 0.13}]
+    join_track $col $gate [expr {($xn + $xp) / 2}] [expr {($gn + $gp) / 2}]
+
+    set yi [expr {$y - 0.25}]
+    set yo [expr {$y + 0.25}]
+    if {$n_left eq "vss"} {
+        rect metal1 [expr {[dict get $col x0] + 0.4}] [expr {$y - 0.12}] [expr {$xn - 0.2}] [expr {$y + 0.12}]
+    } else {
+        via m2contact [expr {$xn - 0.22}] $yi
+        join_track $col $n_left [expr {$xn - 0.22}] $yi
+    }
+    via m2contact [expr {$xn + 0.22}] $yo
+    join_track $col $n_right [expr {$xn + 0.22}] $yo
+    via m2contact [expr {$xp - 0.22}] $yi
+    join_track $col $p_left [expr {$xp - 0.22}] $yi
+    rect metal1 [expr {$xp + 0.2}] [expr {$y - 0.12}] [expr {[dict get $col ntap] + 0.1}] [expr {$y + 0.12}]
+}
+
+# Transmission gate row: input on the left pads from x_in, output on the right pads to
+# the column's jog, gates to their tracks
+proc gate_row {col y x_in n_gate p_gate} {
+    global gate_n gate_p
+    set xn [dict get $col xn]
+    set xp [dict get $col xp]
+    set jog [dict get $col jog]
+    set gn [place $gate_n $xn $y]
+    set gp [place $gate_p $xp $y]
+    join_track $col $n_gate $xn $gn
+    join_track $col $p_gate $xp $gp
+    set yi [expr {$y - 0.25}]
+    set yo [expr {$y + 0.25}]
+    foreach x [list [expr {$xn - 0.22}] [expr {$xp - 0.22}]] { via m2contact $x $yi }
+    foreach x [list [expr {$xn + 0.22}] [expr {$xp + 0.22}]] { via m2contact $x $yo }
+    rect metal2 [expr {$x_in - 0.18}] [expr {$yi - 0.13}] [expr {$xp - 0.04}] [expr {$yi + 0.13}]
+    rect metal2 [expr {$xn + 0.04}] [expr {$yo - 0.13}] [expr {$jog + 0.18}] [expr {$yo + 0.13}]
+    via m2contact $jog $yo
+    return $yo
 }
 
 proc port {name x0 y0 x1 y1 layer} {
@@ -77,102 +130,127 @@ proc strip {type x y0 y1} {
     rect metal1 [expr {$x + 0.08}] [expr {$y0 + 0.05}] [expr {$x + 0.42}] [expr {$y1 - 0.05}]
 }
 
-set tgn [device n 1]
-set tgp [device p 2]
-set ivn [device n 0.5]
-set ivp [device p 1]
+# Devices: lvt gates sized for the string and the load, standard logic
+set gate_n [device nfet_01v8_lvt 3 0.15]
+set gate_p [device pfet_01v8_lvt 3 0.35]
+set logic_n [device nfet_01v8 1 0.15]
+set logic_p [device pfet_01v8 1 0.15]
 
 cellname create tap_tree
 load tap_tree
 snap internal
 units microns
 select clear
+set spans {}
 
-# Rows of each column: the first column's at the row pitch, each later one midway between
-# the two rows that feed it
+# Columns: the tap gates and their decoder, then the group gates and theirs
+set names_a {x1 x2 b0 b0n b1 b1n b2 b2n}
+foreach j {0 1 2 3 4 5 6 7} { lappend names_a sel$j }
+foreach j {0 1 2 3 4 5 6 7} { lappend names_a selb$j }
+set col_a [column 0.0 $names_a]
+set names_b {y1 b3 b3n b4 b4n}
+foreach g {0 1 2 3} { lappend names_b group$g }
+foreach g {0 1 2 3} { lappend names_b groupb$g }
+set col_b [column [expr {[dict get $col_a jog] + 0.8}] $names_b]
+
+# Bit inverters and the one-of-eight decoder of b0 to b2 below the tap gates: a nand of
+# three rows, stacked from vss up, then its inverter
+set y [expr {-$gate_pitch / 2 - $logic_pitch}]
+foreach k {0 1 2} {
+    logic_row $col_a $y b$k vss b${k}n b${k}n
+    set y [expr {$y - $logic_pitch}]
+}
+foreach j {0 1 2 3 4 5 6 7} {
+    set bits {}
+    foreach k {0 1 2} { lappend bits [expr {($j >> $k) & 1 ? "b$k" : "b${k}n"}] }
+    logic_row $col_a $y selb$j vss sel$j sel$j
+    set y [expr {$y - $logic_pitch}]
+    logic_row $col_a $y [lindex $bits 2] x2:$j selb$j selb$j
+    set y [expr {$y - $logic_pitch}]
+    logic_row $col_a $y [lindex $bits 1] x1:$j x2:$j selb$j
+    set y [expr {$y - $logic_pitch}]
+    logic_row $col_a $y [lindex $bits 0] vss x1:$j selb$j
+    set y [expr {$y - $logic_pitch}]
+}
+set foot_a $y
+
+# Bit inverters and the one-of-four decoder of b3 and b4 below the group gates
+set y [expr {-$gate_pitch / 2 - $logic_pitch}]
+foreach k {3 4} {
+    logic_row $col_b $y b$k vss b${k}n b${k}n
+    set y [expr {$y - $logic_pitch}]
+}
+foreach g {0 1 2 3} {
+    set bits {}
+    foreach k {3 4} { lappend bits [expr {($g >> ($k - 3)) & 1 ? "b$k" : "b${k}n"}] }
+    logic_row $col_b $y groupb$g vss group$g group$g
+    set y [expr {$y - $logic_pitch}]
+    logic_row $col_b $y [lindex $bits 1] y1:$g groupb$g groupb$g
+    set y [expr {$y - $logic_pitch}]
+    logic_row $col_b $y [lindex $bits 0] vss y1:$g groupb$g
+    set y [expr {$y - $logic_pitch}]
+}
+set foot [expr {min($foot_a, $y)}]
+
+# Tap gates, eight to a group, each group's outputs joined by a jog on metal 1
 set ys {}
-for {set c 0} {$c < 32} {incr c} { lappend ys [expr {$c * $row}] }
-set rail_vss [expr {$foot - 2.0}]
-set rail_vdd [expr {$foot - 2.8}]
-set bottom [expr {$foot - 3.4}]
-
-for {set level 0} {$level < 5} {incr level} {
-    set x0 [expr {$level * $column}]
-    set xn [expr {$x0 + $x_n}]
-    set xp [expr {$x0 + $x_p}]
-    set b [expr {$x0 + $x_b}]
-    set bn [expr {$x0 + $x_bn}]
-    set jog [expr {$x0 + $x_jog}]
-    set top [expr {[lindex $ys end] + 2.0}]
-
-    # transmission gates: even rows pass when the bit is low, odd rows when it is high
-    set c 0
-    foreach y $ys {
-        set odd [expr {$c % 2}]
-        set gn [place $tgn $xn $y]
-        set gp [place $tgp $xp $y]
-        to_line $xn $gn [expr {$odd ? $b : $bn}]
-        to_line $xp $gp [expr {$odd ? $bn : $b}]
-
-        # input on the left pads, output on the right pads and out to the jog
-        set yi [expr {$y - 0.25}]
-        set yo [expr {$y + 0.25}]
-        via m2contact [expr {$xn - 0.22}] $yi
-        via m2contact [expr {$xp - 0.22}] $yi
-        via m2contact [expr {$xn + 0.22}] $yo
-        via m2contact [expr {$xp + 0.22}] $yo
-        if {$level == 0} {
-            port t$c [expr {$x0 - 1.0}] [expr {$yi - 0.13}] [expr {$xp - 0.04}] [expr {$yi + 0.13}] metal2
-        } else {
-            set from [expr {$x0 - $column + $x_jog}]
-            rect metal2 [expr {$from - 0.18}] [expr {$yi - 0.13}] [expr {$xp - 0.04}] [expr {$yi + 0.13}]
-            via m2contact $from $yi
-        }
-        rect metal2 [expr {$xn + 0.04}] [expr {$yo - 0.13}] [expr {$jog + 0.18}] [expr {$yo + 0.13}]
-        via m2contact $jog $yo
-        incr c
-    }
-
-    # jogs join each pair of outputs, and the next column's rows sit midway
-    set next {}
-    foreach {lo hi} $ys {
-        rect metal1 [expr {$jog - 0.15}] [expr {$lo + 0.09}] [expr {$jog + 0.15}] [expr {$hi + 0.41}]
-        lappend next [expr {($lo + $hi) / 2}]
-    }
-    if {$level == 4} {
-        port out [expr {$jog - 0.15}] [expr {$lo + 0.09}] [expr {$jog + 0.15}] [expr {$hi + 0.41}] metal1
-    }
-
-    # bit inverter at the foot: source pads to the tap strips, drains joined to the inverted line
-    set gn [place $ivn $xn $foot]
-    set gp [place $ivp $xp $foot]
-    rect metal2 [expr {$xn - 0.18}] [expr {$gn - 0.13}] [expr {$xp + 0.18}] [expr {$gp + 0.13}]
-    via m3contact $b [expr {($gn + $gp) / 2}] 0.32
-    rect metal1 [expr {$x0 + $x_ptap + 0.4}] [expr {$foot - 0.12}] [expr {$xn - 0.2}] [expr {$foot + 0.12}]
-    rect metal1 [expr {$xp + 0.2}] [expr {$foot - 0.12}] [expr {$x0 + $x_ntap + 0.1}] [expr {$foot + 0.12}]
-    rect metal1 [expr {$xn + 0.105}] [expr {$foot - 0.17}] [expr {$xp - 0.105}] [expr {$foot + 0.17}]
-    via m2contact $bn $foot
-    via m3contact $bn $foot 0.32
-
-    # bit lines, the bit's port at the bottom edge
-    rect metal3 [expr {$bn - 0.15}] [expr {$foot - 0.18}] [expr {$bn + 0.15}] $top
-    rect metal3 [expr {$b - 0.15}] $bottom [expr {$b + 0.15}] $top
-    port b$level [expr {$b - 0.15}] $bottom [expr {$b + 0.15}] [expr {$bottom + 0.6}] metal3
-
-    # tap strips and well, joined to the supply rails under the foot
-    strip p [expr {$x0 + $x_ptap}] [expr {$rail_vss - 0.3}] $top
-    strip n [expr {$x0 + $x_ntap}] [expr {$rail_vdd - 0.3}] $top
-    rect nwell [expr {$x0 + $x_well}] [expr {$rail_vdd - 0.5}] [expr {$x0 + $x_ntap + 0.7}] [expr {$top + 0.2}]
-    via m2contact [expr {$x0 + $x_ptap + 0.25}] $rail_vss
-    via m2contact [expr {$x0 + $x_ntap + 0.25}] $rail_vdd
-
-    set ys $next
+for {set i 0} {$i < 32} {incr i} {
+    set y [expr {$i * $gate_pitch}]
+    set j [expr {$i % 8}]
+    set yo [gate_row $col_a $y [expr {-1.0}] sel$j selb$j]
+    port t$i -1.0 [expr {$y - 0.38}] -0.4 [expr {$y - 0.12}] metal2
+    lappend ys $yo
+}
+set jog_a [dict get $col_a jog]
+foreach g {0 1 2 3} {
+    set lo [lindex $ys [expr {8 * $g}]]
+    set hi [lindex $ys [expr {8 * $g + 7}]]
+    rect metal1 [expr {$jog_a - 0.15}] [expr {$lo - 0.16}] [expr {$jog_a + 0.15}] [expr {$hi + 0.16}]
 }
 
-# Supply rails under the foot
-set right [expr {4 * $column + $x_ntap + 0.5}]
-port vss [expr {$x_ptap}] [expr {$rail_vss - 0.15}] $right [expr {$rail_vss + 0.15}] metal2
-port vdd [expr {$x_ptap}] [expr {$rail_vdd - 0.15}] $right [expr {$rail_vdd + 0.15}] metal2
+# Group gates at the middle of their groups, their outputs joined by the output jog
+set ys {}
+foreach g {0 1 2 3} {
+    set y [expr {(8 * $g + 3.5) * $gate_pitch}]
+    via m2contact $jog_a [expr {$y - 0.25}]
+    lappend ys [gate_row $col_b $y $jog_a group$g groupb$g]
+}
+set jog_b [dict get $col_b jog]
+port out [expr {$jog_b - 0.15}] [expr {[lindex $ys 0] - 0.16}] [expr {$jog_b + 0.15}] [expr {[lindex $ys end] + 0.16}] metal1
+
+# Tracks over the span of their joins, the bits down to their ports at the bottom edge
+set rail_vss [expr {$foot - 1.0}]
+set rail_vdd [expr {$foot - 1.8}]
+set bottom [expr {$foot - 2.4}]
+set top [expr {31 * $gate_pitch + 2.5}]
+dict for {net points} $spans {
+    set x [lindex $points 0 0]
+    set lo [lindex $points 0 1]
+    set hi $lo
+    foreach point $points {
+        set lo [expr {min($lo, [lindex $point 1])}]
+        set hi [expr {max($hi, [lindex $point 1])}]
+    }
+    if {[regexp {^b[0-4]$} $net]} {
+        set lo [expr {$bottom + 0.21}]
+        port $net [expr {$x - 0.21}] $bottom [expr {$x + 0.21}] [expr {$bottom + 0.6}] metal3
+    }
+    rect metal3 [expr {$x - 0.21}] [expr {$lo - 0.21}] [expr {$x + 0.21}] [expr {$hi + 0.21}]
+}
+
+# Tap strips and wells of both columns, joined to the supply rails under the foot
+foreach col [list $col_a $col_b] {
+    set x0 [dict get $col x0]
+    set ntap [dict get $col ntap]
+    strip p $x0 [expr {$rail_vss - 0.3}] $top
+    strip n $ntap [expr {$rail_vdd - 0.3}] $top
+    rect nwell [dict get $col well] [expr {$rail_vdd - 0.5}] [expr {$ntap + 0.7}] [expr {$top + 0.2}]
+    via m2contact [expr {$x0 + 0.25}] $rail_vss
+    via m2contact [expr {$ntap + 0.25}] $rail_vdd
+}
+set right [expr {[dict get $col_b ntap] + 0.5}]
+port vss 0.0 [expr {$rail_vss - 0.15}] $right [expr {$rail_vss + 0.15}] metal2
+port vdd 0.0 [expr {$rail_vdd - 0.15}] $right [expr {$rail_vdd + 0.15}] metal2
 
 finish $out
 quit -noprompt

@@ -39,7 +39,8 @@ proc place {d x y} {
     return $gy
 }
 
-# Column layout: tracks in the given order, then the well, the pfet and the well tap
+# Column layout: the logic nfets left of the tracks, then the gates' substrate tap and
+# nfets, and the pfets of both kinds on one well tap, so that a gate's output stays short
 proc column {x0 names} {
     global x_n x_track track_pitch
     set tracks {}
@@ -48,9 +49,10 @@ proc column {x0 names} {
         dict set tracks $name [expr {$x0 + $x_track + $i * $track_pitch}]
         incr i
     }
-    set xp [expr {$x0 + $x_track + ($i - 1) * $track_pitch + 1.5}]
-    return [dict create x0 $x0 xn [expr {$x0 + $x_n}] xp $xp ntap [expr {$xp + 0.9}] \
-        well [expr {$xp - 0.9}] jog [expr {$xp + 2.3}] tracks $tracks]
+    set ptap [expr {$x0 + $x_track + ($i - 1) * $track_pitch + 0.7}]
+    set xp [expr {$ptap + 3.6}]
+    return [dict create x0 $x0 xn [expr {$x0 + $x_n}] ptap $ptap gate_xn [expr {$ptap + $x_n}] \
+        xp $xp well [expr {$xp - 1.1}] ntap [expr {$xp + 0.9}] jog [expr {$xp + 2.3}] tracks $tracks]
 }
 
 # Join a pad at x, y to a track on metal 3 by a metal 2 stub. A track is drawn later
@@ -90,14 +92,15 @@ proc logic_row {col y gate n_left n_right p_left} {
 }
 
 # Transmission gate row: input on the left pads from x_in, output on the right pads to
-# the column's jog, gates to their tracks
+# the column's jog, both gates to their tracks on the left. The pfet sits 0.6 um higher,
+# so that its gate's stub passes above the nfet's gate via.
 proc gate_row {col y x_in n_gate p_gate} {
     global gate_n gate_p
-    set xn [dict get $col xn]
+    set xn [dict get $col gate_xn]
     set xp [dict get $col xp]
     set jog [dict get $col jog]
     set gn [place $gate_n $xn $y]
-    set gp [place $gate_p $xp $y]
+    set gp [place $gate_p $xp [expr {$y + 0.6}]]
     join_track $col $n_gate $xn $gn
     join_track $col $p_gate $xp $gp
     set yi [expr {$y - 0.25}]
@@ -222,7 +225,7 @@ port out [expr {$jog_b - 0.15}] [expr {[lindex $ys 0] - 0.16}] [expr {$jog_b + 0
 set rail_vss [expr {$foot - 1.0}]
 set rail_vdd [expr {$foot - 1.8}]
 set bottom [expr {$foot - 2.4}]
-set top [expr {31 * $gate_pitch + 2.5}]
+set top [expr {31 * $gate_pitch + 3.0}]
 dict for {net points} $spans {
     set x [lindex $points 0 0]
     set lo [lindex $points 0 1]
@@ -243,6 +246,8 @@ foreach col [list $col_a $col_b] {
     set x0 [dict get $col x0]
     set ntap [dict get $col ntap]
     strip p $x0 [expr {$rail_vss - 0.3}] $top
+    strip p [dict get $col ptap] [expr {$rail_vss - 0.3}] $top
+    via m2contact [expr {[dict get $col ptap] + 0.25}] $rail_vss
     strip n $ntap [expr {$rail_vdd - 0.3}] $top
     rect nwell [dict get $col well] [expr {$rail_vdd - 0.5}] [expr {$ntap + 0.7}] [expr {$top + 0.2}]
     via m2contact [expr {$x0 + 0.25}] $rail_vss

@@ -1,10 +1,14 @@
-# Ladder layout
+# Layout
+
+Every leaf cell of the macro is drawn in Magic by a short Tcl script of its own in `layout/`, from the kit's device generators, and every macro testbench simulates its extraction (capacitance only). The scripts share the small drawing procedures of `layout/draw.tcl` (rectangles, vias, taps and the closing DRC count and GDS write), and the ladder, buffer and common-mode reference share the tile procedures of `layout/tiles.tcl`. `make layout` draws every cell into `build/layout/`. The top level is still SPICE (`spice/hogpass.spice`), so the wiring between cells keeps its estimated loads there until the macro is assembled. The ladder comes first below, then the other leaf cells.
+
+## Ladder
 
 The filter core is drawn as one leaf cell, `ladder`, by the Magic Tcl script `layout/ladder.tcl`. It holds the eight transconductors, the eight node_load units and the sixteen MIM units of `spice/ladder.spice`, abutted in one cell so that DRC and LVS see every seam between the integrators. The script places the kit's own device generators (`magic::gencell_makecell sky130::sky130_fd_pr__...`), draws its own taps, straps and bus, and writes `build/layout/ladder.gds`. The signal ports are labelled on metal 3 at the top ends of their bus lines, and the supply ports vf, vq and vss on metal 5 at the middle of their straps. The cell is 86.5 um wide and 249.3 um high (21,556 um2).
 
 ![The drawn ladder, turned on its side: node 3 on the left, node 1 on the right, the supply straps along the top (outlined), MIM arrays below the bus](ladder_layout.png)
 
-## Floorplan
+### Floorplan
 
 The cell is a column of tiles beside a bus of vertical metal 3 lines, with the MIM arrays on the far side of the bus and three supply straps on metal 5 on the near side of the tiles. Node 1's tiles and MIM units are at the top, node 2's in the middle and node 3's at the bottom, each node in a band of its own.
 
@@ -20,7 +24,7 @@ The two signal rails of a pair start together at the first contact of either and
 
 The bus carries, from the tiles outwards, inp, inn, vss, n1p, n1n, vss, n2p, n2n, vss, n3p, n3n and vss. The vss lines are shields that run the full height of the cell, so the p and n lines of every node have the same neighbours over the same length. They are joined on metal 4 above the tiles to the vss strap. The last one takes the metal 3 bottom plates of the MIM arrays. Each MIM top plate reaches its node line on metal 4, through the channel under its row where the unit is in the far column.
 
-## Matching
+### Matching
 
 Every pair is common-centroid along its row, with a dummy at each row end. Dummies have gate, source and drain on their own supply, so LVS drops them.
 
@@ -47,7 +51,7 @@ The A half sees more wiring than the B half, because its rails lie next to the r
 
 Note that a listed order is part of the balance. Redraw with any other order and check the node balance with the core testbench.
 
-## Node capacitance
+### Node capacitance
 
 The core testbench (`hogpass/benches/core.py`) gives each node's capacitance from the imaginary part of its admittance at 100 MHz, with its neighbours held at the operating level, in the middle of the cutoff and Q windows. The node total a side drives both sides in antiphase. The p and n sides are then driven one at a time with the other held, and their worst relative difference over the three nodes, 100 |Cp - Cn| / ((Cp + Cn) / 2), is the figure `balance_pct`. The drawn wiring first added about 140 fF a side to nodes 1 and 2 and 100 fF to node 3, so the MIM units were cut from 8.4, 10.3 and 9.1 um to the sizes above. The NMOS of every inverter were later lengthened from 0.15 to 0.45 um for matching, which added about 170, 115 and 105 fF a side to nodes 1, 2 and 3.
 
@@ -69,7 +73,7 @@ The straps, the vss shields and the equal rail starts moved the node totals from
 
 Nodes 1 and 3 each carry a buffer input of about 70 fF a side outside the ladder, so the totals are about 1 : 1.56 : 0.90 with the buffers rather than the prototype's 1 : 2 : 1. With MIM sized for exactly 1 : 2 : 1 including those inputs (3.0, 9.77 and 6.83 um), the trimmed response was as flat but the DC gain rose by about 1 dB at every corner, because the trim chose Q codes four codes higher, so the MIM sides above were kept (see the design failures, node balance against DC gain). The wiring capacitance does not follow the MIM's cap corners, so node 2 gains on nodes 1 and 3 at ss_cold and loses at ff_hot. The netlist `spice/ladder.spice` alone carries none of the wiring, so the macro must simulate the extraction.
 
-## Supply straps
+### Supply straps
 
 vf, vq and vss each have a strap on metal 5 that runs the full height of the cell, and its port label at the middle. The vf and vss straps lie left of the tiles' rails, where only empty space lies under them, and each tile's supply rail is fed from its left end by a pad with via2 and via3 arrays and a bar on metal 3 and metal 4 out to a via4 array under the strap. The vq strap lies over the load tiles' vq rails and drops onto each by a via stack. No rail of a tile runs to the bus.
 
@@ -101,7 +105,7 @@ A strap of width W fed at the middle carries the current of every tile between t
 
 Every tile is therefore within 0.86 mV of the ports on every supply. Every strap runs below 3 % of its limit, every via below 10 % of its limit, and the bars at 0.15 mA/um or less. The tightest line is a load tile's vss rail (0.3 um of metal 2), which takes its tile's 0.733 mA at its fed end, 2.44 mA/um against 2.8. At the kit's high resistance corner (`res_high__cap_high.spice`) the same currents give up to about 1.2 mV, and the calculation leaves out the rails' own spread along a row. Along a load tile's nfet row the vss rail alone would put up to about 3 mV between the first and last devices at those currents, before the parallel paths through the gate-row vss rail and the ptap, as it did when the rails were fed from the bus. The common-centroid rows see it as a gradient.
 
-## Checks
+### Checks
 
 `signoff run signoff/hogpass_core.toml` ends in SIGNOFF PASS with these results (2026-12-22, commit 9adfffc, 55 s).
 

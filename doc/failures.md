@@ -102,3 +102,31 @@ Holding all 288 nodes of the macro testbench at the solution of a neighbouring c
 ## A reset drops every setting
 
 In ngspice 45 `alterparam` takes effect only on `reset`, and a reset rebuilds the circuit from the stored deck, which loses every `alter` and `option temp=` made since the load and ignores later edits to the deck file. The session now records those settings and replays them after each reset that loads new nodesets.
+
+## Regulator decoupling over its area
+
+The regulator's 55 pF of MIM decoupling and 7.3 pF of MIM Miller capacitance took about 33,000 um2, against 12,000 um2 for the drawn cell. The decoupling is now nine nfet_01v8_lvt capacitors under the MIM units (40 to 49 pF with three MIM units beside them), and the Miller capacitor stays MIM. A first trial of 31 by 31 um capacitors under 30 by 30 um units failed with "could not find a valid modelname", because the kit's models bin nfet_01v8_lvt only up to L = 20.2 um, so the units are 31.2 by 20 um under plates of 30.6 by 19.5 um.
+
+## MIM plates lost under metal 3
+
+The first drawn regulator extracted no MIM capacitor, and once it did, LVS read n1 shorted to pgc. Metal 3 drawn over a MIM plate replaces the plate, and metal 4 drawn across a unit joined its top plate to the unit's own bottom-plate strip. The bottom plates are now joined by metal 3 frames around the units, and metal 4 reaches each top plate from the channel.
+
+## Latch-up distance in the drawn cells
+
+KLayout's LU.2 and LU.3 refused three first drawings: the bias cell's res_generic_nd segments stood more than 15 um from a substrate tap, the regulator's 31.2 um wide capacitors had taps only above and below, and the cutoff string's cascode stood more than 15 um from its only well tap. Each now has a tap beside it: a substrate strip beside R1B, substrate taps beside every capacitor source and drain, and a second well tap over the cascode.
+
+## Port labels on a kit subcell's metal
+
+The first Q string failed LVS with vt and vf open, because their labels sat on the resistor heads, whose metal belongs to the kit's resistor subcell and not to the top cell. Metal 1 is now painted under each label in the top cell.
+
+## Tap tree DRC on its first drawing
+
+The first tap tree had 1,718 Magic DRC errors: vias from metal 2 to metal 3 drawn at 0.26 um, under the 0.28 um minimum of via2, metal 2 stubs ending flush with their via1, a metal 1 notch beside a bit inverter, and two vias too close at the foot. The vias are now 0.32 um, the stubs reach 0.05 um past their vias, and the notch and the close vias are merged.
+
+## Device probes on an extraction
+
+The start-up testbench read two start-up currents by the schematic's device names (@m.xedge.xm9...), and once the bias cell was extracted, its devices were renumbered and both measures returned nothing, which voided the run. The two figures (istartup_na and iinjector_pa) were dropped, and the testbench reads only nets.
+
+## A model's vth as a threshold
+
+The first reference testbench compared vt with the model's vth of the unit devices and read 19, 30 and 118 mV. The pfet_01v8_lvt's vth reads 0.056 V at ff_hot, which is no usable threshold. The testbench now takes each device's gate voltage, diode-connected, at the replica's current density.

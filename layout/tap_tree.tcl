@@ -1,7 +1,7 @@
 # Hogpass tap tree
 
-# Row pitches of the gates and of the logic, track pitch, and the places in a column (um):
-# substrate tap, nfet, first track, and the pfet and well tap after the column's tracks
+# Row pitches of the gates and of the logic, track pitch, and the places of the logic nfet
+# and of the first track in a column (um)
 set gate_pitch 4.0
 set logic_pitch 2.2
 set track_pitch 0.75
@@ -11,7 +11,7 @@ set out build/layout/tap_tree.gds
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Make a device and read its channel centre and its top gate pad
+# Make a device and read its channel centre, its top gate pad and its contacts' offset
 proc device {model w l} {
     set cell [generate sky130_fd_pr__$model w $w l $l nf 1 guard 0 botc 0]
     load $cell
@@ -24,7 +24,7 @@ proc device {model w l} {
     set top [lindex [select bbox] 3]
     select clear
     return [dict create cell $cell cx [expr {($x0 + $x1) / 2}] cy [expr {($y0 + $y1) / 2}] \
-        gate [expr {$top - 0.115 - ($y0 + $y1) / 2}]]
+        gate [expr {$top - 0.115 - ($y0 + $y1) / 2}] pad [expr {$l / 2 + 0.145}]]
 }
 
 # Place a device with its channel centred on x, y, and return its gate via's y
@@ -73,6 +73,7 @@ proc logic_row {col y gate n_left n_right p_left} {
     set xp [dict get $col xp]
     set gn [place $logic_n $xn $y]
     set gp [place $logic_p $xp $y]
+    set pad [dict get $logic_n pad]
     rect metal2 [expr {$xn - 0.18}] [expr {min($gn, $gp) - 0.13}] [expr {$xp + 0.18}] [expr {max($gn, $gp) + 0.13}]
     join_track $col $gate [expr {($xn + $xp) / 2}] [expr {($gn + $gp) / 2}]
 
@@ -81,13 +82,13 @@ proc logic_row {col y gate n_left n_right p_left} {
     if {$n_left eq "vss"} {
         rect metal1 [expr {[dict get $col x0] + 0.4}] [expr {$y - 0.12}] [expr {$xn - 0.2}] [expr {$y + 0.12}]
     } else {
-        via m2contact [expr {$xn - 0.22}] $yi
-        join_track $col $n_left [expr {$xn - 0.22}] $yi
+        via m2contact [expr {$xn - $pad}] $yi
+        join_track $col $n_left [expr {$xn - $pad}] $yi
     }
-    via m2contact [expr {$xn + 0.22}] $yo
-    join_track $col $n_right [expr {$xn + 0.22}] $yo
-    via m2contact [expr {$xp - 0.22}] $yi
-    join_track $col $p_left [expr {$xp - 0.22}] $yi
+    via m2contact [expr {$xn + $pad}] $yo
+    join_track $col $n_right [expr {$xn + $pad}] $yo
+    via m2contact [expr {$xp - $pad}] $yi
+    join_track $col $p_left [expr {$xp - $pad}] $yi
     rect metal1 [expr {$xp + 0.2}] [expr {$y - 0.12}] [expr {[dict get $col ntap] + 0.1}] [expr {$y + 0.12}]
 }
 
@@ -105,8 +106,10 @@ proc gate_row {col y x_in n_gate p_gate} {
     join_track $col $p_gate $xp $gp
     set yi [expr {$y - 0.25}]
     set yo [expr {$y + 0.25}]
-    foreach x [list [expr {$xn - 0.22}] [expr {$xp - 0.22}]] { via m2contact $x $yi }
-    foreach x [list [expr {$xn + 0.22}] [expr {$xp + 0.22}]] { via m2contact $x $yo }
+    set pn [dict get $gate_n pad]
+    set pp [dict get $gate_p pad]
+    foreach x [list [expr {$xn - $pn}] [expr {$xp - $pp}]] { via m2contact $x $yi }
+    foreach x [list [expr {$xn + $pn}] [expr {$xp + $pp}]] { via m2contact $x $yo }
     rect metal2 [expr {$x_in - 0.18}] [expr {$yi - 0.13}] [expr {$xp - 0.04}] [expr {$yi + 0.13}]
     rect metal2 [expr {$xn + 0.04}] [expr {$yo - 0.13}] [expr {$jog + 0.18}] [expr {$yo + 0.13}]
     via m2contact $jog $yo
@@ -133,11 +136,12 @@ proc strip {type x y0 y1} {
     rect metal1 [expr {$x + 0.08}] [expr {$y0 + 0.05}] [expr {$x + 0.42}] [expr {$y1 - 0.05}]
 }
 
-# Devices: lvt gates sized for the string and the load, standard logic
+# Devices: lvt gates sized for the string and the load, and standard logic at L 0.25, which
+# leaks about a thousandth of what L 0.15 does at ff_hot
 set gate_n [device nfet_01v8_lvt 3 0.15]
 set gate_p [device pfet_01v8_lvt 3 0.35]
-set logic_n [device nfet_01v8 1 0.15]
-set logic_p [device pfet_01v8 1 0.15]
+set logic_n [device nfet_01v8 1 0.25]
+set logic_p [device pfet_01v8 1 0.25]
 
 cellname create tap_tree
 load tap_tree

@@ -4,8 +4,9 @@ vsupply vdd 0 dc {vdd}
 
 * Taps from a copy of the cutoff string at code 0, its lowest range at every corner and the
 * one where the pfets pass least. ref stands I_b R_lift above a copy of the threshold replica,
-* and the regulator holds vf at ref through its output resistance.
-ibias pbias 0 dc 12u
+* and the regulator holds vf at ref through its output resistance. The feed, the sink and the
+* regulator's tail are copies of the bias current, which follows the corner.
+ibias pbias 0 dc {ibias_design}
 xm4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 mult=1 m=1
 xmf ref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 mult=1 m=1
 xrl vt ref 0 sky130_fd_pr__res_high_po W=1.41 L=71.53 mult=1 m=1
@@ -44,7 +45,7 @@ xrs27 t28 t27 0 sky130_fd_pr__res_high_po W=2.85 L=11.76 mult=1 m=1
 xrs28 t29 t28 0 sky130_fd_pr__res_high_po W=2.85 L=12.22 mult=1 m=1
 xrs29 t30 t29 0 sky130_fd_pr__res_high_po W=2.85 L=12.69 mult=1 m=1
 xrs30 t31 t30 0 sky130_fd_pr__res_high_po W=2.85 L=13.17 mult=1 m=1
-inbias vdd nbias dc 12u
+inbias vdd nbias dc {ibias_design}
 xm6 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xms t31 nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 

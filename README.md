@@ -17,7 +17,7 @@ Hogpass is a 250 MHz third-order Butterworth gm-C low-pass filter, delivered as 
  vcm ◄─ cm_reference (one slice of a loaded node)
 ```
 
-The ladder is drawn in Magic (`layout/ladder.tcl`), with its vf, vq and vss strapped on metal 5 and fed at its middle, and every testbench simulates its extraction. The rest of the macro is schematic, with estimated wire loads. A Verilog-A model of the whole filter (`model/hogpass.va`) is characterised from block simulations at each corner and compared with the transistors on the cutoff.
+Every leaf cell is drawn in Magic, each by a short script of its own in `layout/`: the ladder, with its vf, vq and vss strapped on metal 5 and fed at its middle, and the bias, threshold replica, both strings, the tap tree, the regulator, the buffer and the common-mode reference. Every testbench simulates their extractions. Only the top level (`spice/hogpass.spice`) is still SPICE, with estimated loads for the wiring between cells. A Verilog-A model of the whole filter (`model/hogpass.va`) is characterised from block simulations at each corner and compared with the transistors on the cutoff.
 
 The [datasheet](doc/datasheet.md) is the user guide: pins, operating conditions, electrical characteristics over the corners, typical curves, trimming, power-down and wake-up, and what is not characterised.
 
@@ -87,22 +87,23 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | creates the Python environment, netlists the schematics, draws the ladder, trims the macro at tt and prints its figures (the tune and function testbenches, about 5 minutes on two cores; it names the logs where their progress appears) |
-| `make test` | runs the unit tests, then the whole `signoff run` of both configurations (`signoff/hogpass_core.toml` for the drawn ladder alone, `signoff/hogpass.toml` for the macro), then prints `signoff/pending`; this is what CI runs |
+| `make test` | runs the unit tests, then the whole `signoff run` of the three configurations (`signoff/hogpass_core.toml` for the drawn ladder alone, `signoff/hogpass_blocks.toml` for the other drawn cells each alone, `signoff/hogpass.toml` for the macro), then prints `signoff/pending`; this is what CI runs |
 
 Other targets:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the ladder in Magic into `build/layout/ladder.gds` |
+| `make layout` | draws every drawn cell in Magic into `build/layout/CELL.gds` (`make layout-CELL` draws one) |
 | `make crossings` | runs each block's shortest testbench at the four crossings of the specification's ranges (`corners/crossings.toml`), outside CI |
 | `make plots` | trims the macro at the three corners and plots the response against the prototype |
 | `make doc/ladder_layout.png` | draws the picture of the ladder from its GDS |
+| `make doc/cells_layout.png` | draws the other drawn cells side by side from their GDS |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/hogpass.osdi` |
 | `make records` | runs the long records at tt (model against transistors for noise and HD3 at the trimmed codes, model over every fc and q code, HD3 against amplitude and tone, noise spectrum, with transistor points) and writes `doc/records.md` and its plots, in about 15 minutes |
 | `make mismatch` | runs 100 mismatch samples of the trim at tt and writes `doc/mismatch.md` and its histogram |
 | `make doc/wake.png` | plots vf, vq and the output common mode at wake-up at tt |
 
-While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`, and match the drawn ladder in seconds with `signoff extract signoff/hogpass_core.toml ladder`.
+While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`, match the drawn ladder in seconds with `signoff extract signoff/hogpass_core.toml ladder` and any other drawn cell with `signoff extract signoff/hogpass_blocks.toml CELL`.
 
 CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. On a fresh clone with an empty HOME it took 749 s on 8 cores (2026-12-22, commit 4c06400), against 1697 s at commit 48a80af before the changes below, and the macro's sign-off took 666 s of it. Every operating point of the macro's testbenches starts from the nearest converged solution of the same session, so only a few in each testbench still need gmin stepping, and each testbench prints their count as `gmin_ops`. The model testbench keeps only the trim, the characterisation and the model's response, and its noise and HD3 comparisons run in `make records`.
 
@@ -112,11 +113,11 @@ CI runs `.ci/run`, which installs the Python packages, netlists the schematics a
 |---|---|
 | `cells/` | xschem schematics of the leaf cells, netlisted into `build/netlist/` |
 | `spice/` | the ladder (the drawn cell's schematic) and the top level, hand-written SPICE |
-| `layout/` | the Magic Tcl script that draws the ladder, and the script that pictures it |
-| `benches/` | ngspice testbench decks |
+| `layout/` | the Magic Tcl scripts that draw each cell, their shared drawing procedures, and the script that pictures them |
+| `benches/` | ngspice testbench decks, those of the leaf cells alone in `benches/blocks/` |
 | `hogpass/` | measurement code, the trim search and the command testbenches (Python, numpy and scipy) |
 | `tests/` | unit tests of the measurement code, and the planted faults in `tests/cases/` |
-| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `signoff/` | the three sign-off configurations, the two locked limits files and the pending list |
 | `corners/` | the crossings configuration |
 | `model/` | the Verilog-A model |
 | `records/` | the configuration of the long records, run outside CI |

@@ -130,3 +130,11 @@ The start-up testbench read two start-up currents by the schematic's device name
 ## A model's vth as a threshold
 
 The first reference testbench compared vt with the model's vth of the unit devices and read 19, 30 and 118 mV. The pfet_01v8_lvt's vth reads 0.056 V at ff_hot, which is no usable threshold. The testbench now takes each device's gate voltage, diode-connected, at the replica's current density.
+
+## Tap tree too slow at ss_cold
+
+The first drawn tap tree, five levels of standard-Vt transmission gates, read the wrong tap at codes 25 and 26 at ss_cold and never settled within 1 mV, because both devices of each gate are nearly off at 0.8 to 1.0 V with 1.71 V at 0 C. lvt gates decoded the right taps but still took 25 to 32 ns at ss_cold, however wide: a binary tree hangs all 30 of its inner nodes on the string (about 36 kohm with the resistors high) behind five gates in series, and wider gates add more of that capacitance. The tree is now two decoded levels of lvt gates, one of eight taps into each of four groups and one of four groups to the output, with NAND decoders. Its first drawing still missed on the extraction (20.8 ns), because the output stubs crossed all 24 decoder tracks, about 50 fF on each group node, so the gates were moved beside their taps with the tracks on the far side, which brings each group node to about 25 fF and the row to 19.0 ns. The decoders at L 0.15 leaked about 1 uA a tree at ff_hot, and at L 0.25 they leak under a nanoamp.
+
+## Buffer gain over the corners
+
+The buffer's gain row (at most 0.5 dB from 0 dB) fails on the drawn buffer, 1.05 to 1.22 dB, because its cross pair was sized to make up the ladder's DC loss. Narrowing the cross pair lowers the gain by about 0.78 dB at every corner but keeps its 0.56 dB spread over the corners, so once ss_cold is under 0.5 dB the macro's DC gain falls to -1.17 dB at ff_hot. A re-ratioed load with a wider cross NMOS narrows the spread to 0.11 dB and meets both, but it is not yet run through every macro row, so the committed buffer stays and the row is pending. Note that the schematic and the extraction disagree on this buffer's gain by up to 0.1 dB, because the kit's lvt models scale the corner threshold shift with the instance width (a 0.017 * 7 / w term), which is the total width in the schematic and the finger width in the extraction. Size such devices on a netlist written finger by finger, or on the extraction.

@@ -122,13 +122,75 @@ The common-mode gain is the worst of five open-loop paths (node 1 from the input
 
 The planted fault `tests/cases/gyrator_uncrossed.patch` draws the transconductor from node 1 to node 2 with its inputs uncrossed, the slip that turns the gyrator's feedback around.
 
+## Leaf cells
+
+Each of the eight leaf cells below has a script of its own, `layout/CELL.tcl`, and is judged alone in `signoff/hogpass_blocks.toml`: DRC in KLayout and in Magic's full rules, LVS against its schematic netlist, and one testbench in `benches/blocks/` that instantiates only that cell's extraction, with the loads that its neighbours present. The ports are labelled on metal at the cell's edge or on its bus lines, with the names and order of the schematic.
+
+![The drawn leaf cells side by side, at one scale](cells_layout.png)
+
+| Cell | Size (um) | Area (um2) | Matching and placement |
+|---|---|---|---|
+| bias | 124.19 x 106.12 | 13,179 | M1 and M2 in one row of four-finger units, B B A B B B B A B B (common-centroid), with end dummies. M3, M4 and M5 interdigitated as 3 4 5 5 4 3 three times, M3C and M5C as 3C 5C 5C 3C three times, each row with end dummies. RN and RP side by side with a dummy each side. R1 as two res_high_po segments and R1B as three res_generic_nd segments, each set with dummies and the n diffusion beside a substrate tap. The start-up devices in a well of their own. |
+| reference | 17.01 x 20.17 | 343 | the nfet diode (five 6 um fingers) under the pfet diode (five two-finger units), each row with end dummies |
+| vf_string | 151.99 x 30.96 | 4,706 | RS0 to RS30 (W 2.85, L 3.87 to 13.17) side by side as a serpentine at a pitch of 3.45 um, each bar centred so that the joints stay level, with a shorted dummy of the end segment's length at each end. RL (W 1.41, L 71.53) lies flat under the serpentine, MS beside it, MFC over MF in one well with well taps under MF and over MFC. |
+| vq_string | 52.05 x 15.01 | 781 | 34 equal bars (RB0 and RB1 at L 8.6, RS0 to RS31 at L 8.4) as a serpentine at a pitch of 1.4 um, shorted dummies at both ends, substrate taps above and below |
+| tap_tree | 46.4 x 210.8 | 9,783 | two decoded levels of lvt gates: a column of the 32 tap gates at a 4.0 um pitch, eight to a group, each nfet beside its own substrate tap and each pfet on the shared well tap, with the decoder tracks on metal 3 beside them; a second column of the four group gates, each at the middle of its group; the bit inverters and the NAND decoders at the foot of each column |
+| regulator | 115.67 x 103.27 | 11,945 | input pair as four units of 8/0.5 each, A B B A A B B A. Mirror as four units of 10/1 each, A B A B B A B A. Pass device as two arrays of 20 fingers of 10 um, sources and drains strapped on metal 2 over the fingers. Decoupling as nine nfet_01v8_lvt capacitors of 31.2/20, one under each MIM unit, with six MIM units for the Miller capacitor and three more for decoupling (see the regulator note). |
+| buffer | 50.60 x 26.27 | 1,329 | input and load inverters common-centroid (A B LP LN LN LP B A) with end dummies, the p and n rails mirrored about the supplies, the cross pair beside them in a vq well of its own |
+| cm_reference | 25.44 x 17.57 | 447 | as a ladder load tile: a and b devices on vf, c devices in a vq well, with dummies |
+
+The sizes are the GDS bounding boxes, and the areas are signoff's CELL.area_um2 from the run below. The eight cells take 42,513 um2, of which the two regulators and the two tap trees, each drawn once and used twice in the macro, count once.
+
+### Rows on each cell alone
+
+`signoff run signoff/hogpass_blocks.toml` at commit 411e3c4 read SIGNOFF OPEN: DRC, LVS and the planted fault passed for all eight cells, and 13 of the 14 rows were met at every corner. The buffer's gain row is open and listed in `signoff/pending`.
+
+| Cell | Row (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| bias | bias current against its design value at the corner (at most 10 %) | 0.10 % | 0.90 % | 0.69 % |
+| bias | slow supply ramp over enable edge (0.9 to 1.1) | 1.000 | 1.000 | 1.000 |
+| reference | vt against the unit inverter's Vtn + abs(Vtp) at the same current density (at most 20 mV) | 6.98 mV | 10.52 mV | 0.37 mV |
+| vf_string | smallest and largest code step, as a share of the overdrive (above 0, at most 4.5 %) | 3.84, 3.88 % | 3.86, 3.96 % | 3.78, 3.83 % |
+| vq_string | smallest step (above 0) and largest difference from the mean step (at most 10 %) | 13.67 mV, 0.00 % | 8.62 mV, 0.00 % | 20.25 mV, 0.00 % |
+| tap_tree | wrong codes of 32 (none), settling to within 1 mV (at most 20 ns) | 0, 8.9 ns | 0, 19.0 ns | 0, 7.5 ns |
+| regulator | phase margin, worst of floor load and 5 mA at ref 0.9 and 1.4 V (at least 45 deg) | 58.4 deg | 51.6 deg | 60.8 deg |
+| regulator | drawn area (at most 12,000 um2) | 11,945 um2 | | |
+| buffer | gain with 100 fF a side, from 0 dB (at most 0.5 dB) | 1.047 dB | 1.224 dB | 0.684 dB (open) |
+| cm_reference | vcm against a loaded ladder node (at most 10 mV) | 0.21 mV | 0.98 mV | 1.12 mV |
+
+Each testbench feeds its cell as the macro does. The bias cell runs the macro's start-up testbench, with a post-script that compares I_b with the schematic's value at the corner (12.14, 9.82 and 16.30 uA). The strings and the tap tree take their bias from the corner's design current and vt from a kit copy of the threshold replica. The tap tree's taps come from a copy of the cutoff string at code 0 (its lowest range at every corner), its output drives the regulator's input pair, and a walk of all 32 codes (including 0 to 31 and back) holds each code 100 ns. The regulator runs alone, tied as the Q regulator, and the loop is broken at its output as in the macro's loops testbench. The buffer and cm_reference sit on vf and vq at the trimmed levels of the corner, with a loaded node built from kit devices at the ladder's unit sizes. The Q string's steps are equal to a few parts in 1e10, because the extraction is capacitance only and its segments are identical, so gradients and mismatch are not in that figure.
+
+The buffer's gain row is missed because the buffer's cross pair was sized so that its gain, about 1 dB, makes up the ladder's DC loss, and the macro's DC gain row holds with it. Three attempts are recorded (`signoff sim` of the buffer and of the macro's tune, on the working tree between commits 235c096 and 72a6b7b):
+
+| Attempt | Buffer gain, tt, ss_cold, ff_hot (dB) | Macro DC gain, tt, ss_cold, ff_hot (dB) | Outcome |
+|---|---|---|---|
+| drawn buffer as the schematic | 1.047, 1.224, 0.684 | +0.15, +0.51, -0.37 | the committed design |
+| 1. cross pair narrowed (PMOS 4.8 um, NMOS 2.6 um) | 0.26, 0.45, -0.11 | -0.64, -0.48, -1.17 | DC gain missed at ff_hot |
+| 2. load re-ratioed (PMOS 24.8/0.35, NMOS 14.4/0.45) and cross NMOS 9.6/0.45, drawn, DRC and LVS clean | 0.41, 0.34, 0.30 | -0.22, -0.35, -0.46 (-0.59 to -0.46 in three mismatch samples at ff_hot) | meets both, but its noise, HD3, function, wake, drift, loop and mismatch rows were not run, so it is not committed |
+| 3. attempt 1 with one twelfth more input transconductor on node 1 (scratch ladder) | 0.26, 0.45, -0.11 | +0.03, +0.12, -0.51 | needs the ladder redrawn with a node 1 input tile of its own sizes |
+
+
+### Decisions in the drawing
+
+R1 of the bias cell is split into two segments of 4.09 um (R1 and R1S in the schematic). Two segments of half its former 9.41 um would read about 280 ohm high, 7 % of the bias resistor, because each res_high_po device carries its own head resistance of about 220 ohm, so the split keeps the total resistance instead of the total length.
+
+The regulator's decoupling is thin-oxide capacitance under the MIM units. The kit's KLayout deck (capm.10) refuses any edge of diffusion, tap, poly, li or metal 1 under a MIM plate, so each plate sits wholly inside one gate, and the kit's models bin nfet_01v8_lvt only up to L = 20.2 um, which sets the unit at 31.2 by 20 um under a plate of 30.6 by 19.5 um.
+
+The tap tree is not the five-column binary tree of transmission gates that was first drawn. That tree, with standard-Vt gates, read the wrong tap at two codes at ss_cold, and with lvt gates it still took 25 to 32 ns to settle there, because all its inner nodes hang on the string's 36 kohm behind five gates in series. Two decoded levels put only two gates and five nodes between a tap and the output, and meet 20 ns (see the design failures). The cell is 2.6 times larger than the binary tree.
+
+The strings' estimated tap wiring (2 fF on each tap) left their schematics, because the extraction carries the cells' own wiring. The wiring between a string and its tap tree is not drawn until the macro is assembled, and no estimate stands for it at the top level. The taps are DC nodes and the tree's settling row is taken on the tree alone.
+
 ## Rebuilding
 
 | Command | What it does |
 |---|---|
-| `make layout` | runs the script in Magic and writes `build/layout/ladder.gds`, with Magic's DRC count |
-| `signoff extract signoff/hogpass_core.toml ladder` | matches the layout to the schematic in seconds and writes `build/extracted/ladder.spice` |
-| `signoff sim signoff/hogpass_core.toml core --corner tt` | runs the core testbench on the extraction |
-| `make doc/ladder_layout.png` | redraws the picture above from the GDS |
+| `make layout` | runs every cell's script in Magic and writes `build/layout/CELL.gds`, with Magic's DRC count in `build/layout/CELL.log` |
+| `make layout-CELL` | draws one cell |
+| `signoff extract signoff/hogpass_core.toml ladder` | matches the ladder to its schematic in seconds and writes `build/extracted/ladder.spice` |
+| `signoff extract signoff/hogpass_blocks.toml CELL` | the same for any other drawn cell |
+| `signoff sim signoff/hogpass_core.toml core --corner tt` | runs the core testbench on the ladder's extraction |
+| `signoff sim signoff/hogpass_blocks.toml CELL --corner tt` | runs a leaf cell's own testbench on its extraction |
+| `make doc/ladder_layout.png` | redraws the ladder's picture from its GDS |
+| `make doc/cells_layout.png` | redraws the picture of the other drawn cells side by side |
 
-Device sizes, MIM sides, the tile orders and the strap positions are variables at the top of the script. Magic prints every feed with its length and distance from the ports. After a change, rerun the extraction, which reports any difference from `spice/ladder.spice`, and check the node totals and the balance with the core testbench.
+Device sizes, MIM sides, the tile orders and the strap positions are variables at the top of each script. Magic prints every feed of the ladder with its length and distance from the ports. After a change, rerun the extraction, which reports any difference from the schematic, and the cell's own testbench. A change to the strings, the bias or the regulators also moves the window ends tabled in `hogpass/benches/core.py`, which must then be read again.

@@ -25,6 +25,53 @@ The [datasheet](doc/datasheet.md) is the user guide: pins, operating conditions,
 
 ## Results
 
+### With every leaf cell drawn
+
+Every macro testbench now simulates the extraction of every drawn cell. The whole `signoff run signoff/hogpass.toml` of this design has not yet finished in one run here, so the figures below come from the runs of single testbenches named under the table, each on the extracted cells, on an 8-core machine shared with other runs.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| cutoff at the nearest code (MHz) | 237.5 to 262.5 | 253.3 | 255.5 | 250.3 | A |
+| DC gain (dB) | -1 to 1 | +0.15 | +0.51 | -0.37 | A |
+| fc and q code margins | at least 3 | 13, 11 | 10, 13 | 15, 15 | A |
+| highest cutoff by code, stretch (MHz) | at least 400 at tt | 404.5 | | | A |
+| power at the 250 MHz codes (mW) | at most 16 at tt | 4.41 | | | A |
+| cutoff drift from the 27 C trim (%) | at most 2.5 | 1.28 | 2.42 | 1.67 | A |
+| cutoff after the 27 C trim, nine points (MHz) | 237.5 to 262.5 | 250.1 to 255.4 | 244.0 to 254.5 | 242.4 to 246.5 | A |
+| power-down current (uA) | at most 5 | 0.0015 | 0.0008 | 0.156 | A |
+| output noise (uVrms) | at most 500 | 354 | 329 | 398 | B |
+| integrator CM gain | at most 0.8 | 0.68 | 0.70 | 0.63 | B |
+| HD3 at vcm and vcm - 50 mV (dBc) | at most -33 | -43.5 | -44.1 | -41.1 | B |
+| 1 GHz alias below the 50 MHz tone (dB) | at least 30 | 40.5 | 40.1 | 41.0 | B |
+| wake-up (us) | at most 2 | 0.90 | 1.31 | 1.02 | B |
+| Vf and Vq loop phase margins (deg) | at least 45 | 57.9, 72.3 | 75.5, 67.9 | 60.1, 74.3 | B |
+| bias current, slow ramp over enable edge | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | B |
+| model cutoff and DC gain against transistors | at most 3 %, 0.5 dB | 0.98 %, 0.05 dB | 0.29 %, 0.07 dB | 1.74 %, 0.09 dB | C |
+
+- A: `signoff sim signoff/hogpass.toml tune drift powerdown --corner tt,ss_cold,ff_hot --samples 0` at commit 32f0c60 (the present tap tree).
+- B: `signoff run signoff/hogpass.toml -j 4`, started at commit 0097396 and stopped after these testbenches had ended; its tap tree was the first, binary one, and its HD3 at vcm + 50 mV did not end within the run, so the HD3 figures are the worse of the other two common modes.
+- C: `signoff sim signoff/hogpass.toml model --corner tt,ss_cold,ff_hot --samples 0` at commit 9797d78.
+
+The mismatch rows, the HD3 at vcm + 50 mV and the planted faults of the macro were not run on the present design here.
+
+The drawn leaf cells, each judged alone in `signoff/hogpass_blocks.toml` (`signoff run` at commit 411e3c4, SIGNOFF OPEN): every cell passes DRC in KLayout and Magic and LVS, the planted Q string with two taps exchanged is caught by LVS, and 13 of the 14 rows are met at every corner. The buffer's gain (1.05, 1.22 and 0.68 dB against 0.5 dB) is open in `signoff/pending` with its three attempts, because its gain makes up the ladder's DC loss. The figures are in [the layout note](doc/layout.md).
+
+| Cell | Area (um2, CELL.area_um2) |
+|---|---|
+| bias | 13,179 |
+| reference | 343 |
+| vf_string | 4,706 |
+| vq_string | 781 |
+| tap_tree (two in the macro) | 9,783 |
+| regulator (two in the macro) | 11,945 |
+| buffer (two in the macro, one as node 1's replica) | 1,329 |
+| cm_reference | 447 |
+| ladder (in `signoff/hogpass_core.toml`) | 21,556 |
+
+![The drawn leaf cells side by side](doc/cells_layout.png)
+
+### With only the ladder drawn
+
 Every figure below comes from the extracted ladder with the rest of the macro on its schematic netlists (estimated wire loads), in the CI run of `.ci/run` on a fresh clone with an empty HOME at commit 4c06400 on 2026-12-22 (`signoff run signoff/hogpass.toml`, whose values equal those of the same command at commit 492bbc7), whose per-corner values are in `build/signoff/hogpass/spec/values.csv` after any run. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The drift, common-mode loop gain, code margin and model DC gain rows and the mismatch rows at ss_cold and ff_hot are the project's own; peaking under mismatch at tt and the stretch row are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |

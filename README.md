@@ -152,7 +152,7 @@ Other targets:
 
 While designing, run one testbench at one corner with `signoff sim signoff/hogpass.toml BENCH --corner tt`, match the drawn ladder in seconds with `signoff extract signoff/hogpass_core.toml ladder` and any other drawn cell with `signoff extract signoff/hogpass_blocks.toml CELL`.
 
-CI runs `.ci/run`, which installs the Python packages, netlists the schematics and calls `make test`. On a fresh clone with an empty HOME it took 749 s on 8 cores (2026-12-22, commit 4c06400), against 1697 s at commit 48a80af before the changes below, and the macro's sign-off took 666 s of it. Every operating point of the macro's testbenches starts from the nearest converged solution of the same session, so only a few in each testbench still need gmin stepping, and each testbench prints their count as `gmin_ops`. The model testbench keeps only the trim, the characterisation and the model's response, and its noise and HD3 comparisons run in `make records`.
+CI runs `.ci/run`, which installs the Python packages, netlists the schematics, draws every cell and calls `make test`. On a fresh clone with an empty HOME it took 749 s on 8 cores (2026-12-22, commit 4c06400, only the ladder drawn), against 1697 s at commit 48a80af before the changes below, and the macro's sign-off took 666 s of it. With every cell drawn, the macro simulates about 1,450 extracted devices instead of about 500, and its transient testbenches take about three times as long (the HD3 testbench's transients went from about 90 s to 11 minutes each on a loaded machine), so their time-outs in `signoff/hogpass.toml` were raised. The wall time of a whole CI run of the present design has not been measured yet, and no sweep has been moved to a make target for it. Every operating point of the macro's testbenches starts from the nearest converged solution of the same session, so only a few in each testbench still need gmin stepping, and each testbench prints their count as `gmin_ops`. The model testbench keeps only the trim, the characterisation and the model's response, and its noise and HD3 comparisons run in `make records`.
 
 ## Layout of the repository
 

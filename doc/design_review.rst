@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation (rows 1 to 12). A later review of the plan and specification added row 13. The first circuit's netlists, testbenches and measurement code were then read, and the project's own testbenches run at the crossings of the specification's ranges, under mismatch and with the supply moved after a trim, which gave rows 14 to 24. A reading of the drawn ladder, its extraction, the model and the measurement code, with the codes trimmed at 27 C held over temperature, and a review of the plan beyond the specification gave rows 25 to 32, of which 27, 30 and 31 belong to blocks not built yet. Each row gives the failing case, its severity, the fix, and the testbench or run that shows it.
+The plan was reviewed before design work by reading and hand calculation, with no simulation (rows 1 to 12). A later review of the plan and specification added row 13. The first circuit's netlists, testbenches and measurement code were then read, and the project's own testbenches run at the crossings of the specification's ranges, under mismatch and with the supply moved after a trim, which gave rows 14 to 24. A reading of the drawn ladder, its extraction, the model and the measurement code, with the codes trimmed at 27 C held over temperature, and a review of the plan beyond the specification gave rows 25 to 32, of which 30 and 31 belong to the background loop, not built yet. Each row gives the failing case, its severity, the fix, and the testbench or run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +145,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - 27
      - Each regulator's 55 pF of MIM decoupling and 7.3 pF of Miller capacitance would take about 33,000 um2, beyond its area budget.
      - high
-     - Decoupling as MOS capacitance under the MIM, or a compensation that needs less, with the loop margins shown again. This belongs to drawing the regulator and is not built yet.
-     - to be shown by the loops rows on the drawn regulator
+     - Decoupling as nine nfet_01v8_lvt capacitors of 31.2 by 20 um, one under each MIM unit, with three MIM units beside them (40 to 49 pF over the output voltage and corners), and the Miller capacitor as six MIM units. The drawn regulator is 11,945 um2, and its loop margins on the extraction are 57.9 deg (vf) and 67.7 deg (vq) at worst over the four code pairings and three corners.
+     - loops rows on the drawn regulator; regulator_margin and regulator_area rows in signoff/hogpass_blocks.toml
    * - 28
      - The drawn ladder's n side carried more wiring than its p side (node 1 by 8.3 fF, node 3 by 7.4 fF), and each gm tile coupled its A input to its A output 2.5 to 4.5 fF more than B to B.
      - medium

@@ -118,7 +118,7 @@ Every tile is therefore within 0.86 mV of the ports on every supply. Every strap
 | core_balance | 0.26 % at tt, 0.25 % at ss_cold, 0.27 % at ff_hot (at most 0.5 %, the project's own row) |
 | faults | gyrator_uncrossed (layout) and c_pair_uncrossed (node_load schematic) are caught by lvs |
 
-The common-mode gain is the worst of five open-loop paths (node 1 from the input pair and from node 2, node 2 from nodes 1 and 3, node 3 from node 2) over the four pairings of fc and q codes 0 and 31, with vf and vq from sources. The window ends are tabled in `hogpass/benches/core.py` for each corner, read from the macro's schematic at those codes, and must be read again after any change to the strings, the bias or the regulators. Node 2 from node 1 at fc code 31 and q code 0 is the worst path at every corner.
+The common-mode gain is the worst of five open-loop paths (node 1 from the input pair and from node 2, node 2 from nodes 1 and 3, node 3 from node 2) over the four pairings of fc and q codes 0 and 31, with vf and vq from sources. The window ends are tabled in `hogpass/benches/core.py` for each corner, read from the macro with its drawn cells extracted at those codes, and must be read again after any change to the strings, the bias or the regulators. Read again once every cell was drawn (commit 30dc910), they moved by at most 2.7 mV, and the core testbench then read a common-mode gain of 0.696, 0.707 and 0.665 (`signoff sim signoff/hogpass_core.toml core --corner tt,ss_cold,ff_hot`). Node 2 from node 1 at fc code 31 and q code 0 is the worst path at every corner.
 
 The planted fault `tests/cases/gyrator_uncrossed.patch` draws the transconductor from node 1 to node 2 with its inputs uncrossed, the slip that turns the gyrator's feedback around.
 

@@ -52,7 +52,7 @@ Every macro testbench now simulates the extraction of every drawn cell. The whol
 - B: `signoff run signoff/hogpass.toml -j 4`, started at commit 0097396 and stopped after these testbenches had ended; its tap tree was the first, binary one, and its HD3 at vcm + 50 mV did not end within the run, so the HD3 figures are the worse of the other two common modes.
 - C: `signoff sim signoff/hogpass.toml model --corner tt,ss_cold,ff_hot --samples 0` at commit 9797d78.
 
-The mismatch rows, the HD3 at vcm + 50 mV and the planted faults of the macro were not run on the present design here.
+The mismatch rows, the HD3 at vcm + 50 mV and the planted faults of the macro were not run on the present design here, except the buffer's. Since the buffer is simulated from its layout, its planted uncrossed cross pair is drawn in the layout too (`tests/cases/buffer_pair_uncrossed_layout.patch`), which moved the DC gain at tt to -3.68 dB in a `signoff sim` of tune on a patched copy at commit ea9db26. The same slip in the schematic now reads the clean +0.154 dB there and stays in `signoff/pending` as a listed miss, as the node load's did once the ladder was drawn.
 
 The drawn leaf cells, each judged alone in `signoff/hogpass_blocks.toml` (`signoff run` at commit 411e3c4, SIGNOFF OPEN): every cell passes DRC in KLayout and Magic and LVS, the planted Q string with two taps exchanged is caught by LVS, and 13 of the 14 rows are met at every corner. The buffer's gain (1.05, 1.22 and 0.68 dB against 0.5 dB) is open in `signoff/pending` with its three attempts, because its gain makes up the ladder's DC loss. The figures are in [the layout note](doc/layout.md).
 

@@ -35,7 +35,7 @@ build/model/hogpass.osdi: model/hogpass.va
 # Trim the macro at tt and print its figures. signoff prints a testbench's output only when it
 # ends, so say first what runs and where its progress goes.
 macro: venv netlists layout model
-	@echo "Trimming the macro at tt: the tune and function testbenches, about 5 minutes on two cores."
+	@echo "Trimming the macro at tt: the tune and function testbenches, 10 to 15 minutes on two cores."
 	@echo "signoff prints the figures when both end. Progress: build/signoff/macro/spec/tune/tt/command.log"
 	@echo "and build/signoff/macro/spec/function/tt/command.log (tail -f either)."
 	signoff sim signoff/hogpass.toml tune function --corner tt --samples 0 -j 2 --out build/signoff/macro

@@ -133,7 +133,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment, netlists the schematics, draws the ladder, trims the macro at tt and prints its figures (the tune and function testbenches, about 5 minutes on two cores; it names the logs where their progress appears) |
+| `make` | creates the Python environment, netlists the schematics, draws every cell, trims the macro at tt and prints its figures (the tune and function testbenches, 10 to 15 minutes on two cores, estimated from runs on a loaded machine; it names the logs where their progress appears) |
 | `make test` | runs the unit tests, then the whole `signoff run` of the three configurations (`signoff/hogpass_core.toml` for the drawn ladder alone, `signoff/hogpass_blocks.toml` for the other drawn cells each alone, `signoff/hogpass.toml` for the macro), then prints `signoff/pending`; this is what CI runs |
 
 Other targets:

@@ -98,7 +98,7 @@ unit-test: venv
 
 # Run every check of the three configurations, print what is still pending, and fail on SIGNOFF FAIL
 signoff: venv netlists layout model
-	@echo "Running the whole sign-off of the three configurations, about 30 minutes on 8 cores. Each testbench"
+	@echo "Running the whole sign-off of the three configurations, 30 minutes or more on 8 cores. Each testbench"
 	@echo "writes its progress to a command.log under build/signoff/NAME/spec/BENCH/ as it runs."
 	status=0; \
 	signoff run signoff/hogpass_core.toml || status=1; \

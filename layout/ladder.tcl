@@ -169,21 +169,8 @@ proc tile {y0 nrow parts gates drains} {
         via m2contact $strap [land n_gates vss $strap]
     }
 
-    # pfet parts, each in its own nwell with its ntap strapped to its supply rail at both ends
-    set x $px
-    foreach part $parts {
-        lassign $part supply items
-        set px1 [row p $x $p_edge $items p_rails p_gates [expr {$ntap_y + 0.2}]]
-        tap n [expr {$x - 0.7}] [expr {$px1 + 0.7}] $ntap_y
-        rect nwell [expr {$x - 0.9}] [expr {$p_edge - 0.4}] [expr {$px1 + 0.9}] [expr {$ntap_y + 0.7}]
-        foreach strap [list [expr {$x - 0.45}] [expr {$px1 + 0.45}]] {
-            set ry [land p_rails $supply $strap]
-            rect metal1 [expr {$strap - 0.13}] [expr {$ry - 0.16}] [expr {$strap + 0.13}] [expr {$ntap_y + 0.3}]
-            via m2contact $strap $ry
-            if {$supply eq [lindex $supplies 0]} { via m2contact $strap [land p_gates $supply $strap] }
-        }
-        set x [expr {$px1 + 3.2}]
-    }
+    # pfet parts
+    pfet_parts $px $p_edge $ntap_y $parts [list [lindex $supplies 0]]
 
     # rails out to the bus, and feeds from the straps
     set ends {}

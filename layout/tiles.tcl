@@ -172,6 +172,25 @@ proc draw_columns {columns ports {width 0.5}} {
     }
 }
 
+# Pfet parts from px, each in its own nwell with its ntap strapped to its supply rail at both
+# ends; the supplies in gated also reach the pfet gate rail
+proc pfet_parts {px p_edge ntap_y parts gated} {
+    set x $px
+    foreach part $parts {
+        lassign $part supply items
+        set px1 [row p $x $p_edge $items p_rails p_gates [expr {$ntap_y + 0.2}]]
+        tap n [expr {$x - 0.7}] [expr {$px1 + 0.7}] $ntap_y
+        rect nwell [expr {$x - 0.9}] [expr {$p_edge - 0.4}] [expr {$px1 + 0.9}] [expr {$ntap_y + 0.7}]
+        foreach strap [list [expr {$x - 0.45}] [expr {$px1 + 0.45}]] {
+            set ry [land p_rails $supply $strap]
+            rect metal1 [expr {$strap - 0.13}] [expr {$ry - 0.16}] [expr {$strap + 0.13}] [expr {$ntap_y + 0.3}]
+            via m2contact $strap $ry
+            if {$supply in $gated} { via m2contact $strap [land p_gates $supply $strap] }
+        }
+        set x [expr {$px1 + 3.2}]
+    }
+}
+
 # Widths of a block tile's nfet groups and pfet parts, 3.2 um apart
 proc block_widths {groups parts} {
     set n_width -3.2
@@ -221,21 +240,8 @@ proc block_tile {x0 y0 groups parts nets columns} {
     }
     if {[llength $groups]} { tap p [expr {$nx - 0.9}] [expr {$x - 3.2 + 0.9}] $y0 }
 
-    # pfet parts, each in its own nwell with its ntap strapped to its supply rail at both ends
-    set x $px
-    foreach part $parts {
-        lassign $part supply items
-        set px1 [row p $x $p_edge $items p_rails p_gates [expr {$ntap_y + 0.2}]]
-        tap n [expr {$x - 0.7}] [expr {$px1 + 0.7}] $ntap_y
-        rect nwell [expr {$x - 0.9}] [expr {$p_edge - 0.4}] [expr {$px1 + 0.9}] [expr {$ntap_y + 0.7}]
-        foreach strap [list [expr {$x - 0.45}] [expr {$px1 + 0.45}]] {
-            set ry [land p_rails $supply $strap]
-            rect metal1 [expr {$strap - 0.13}] [expr {$ry - 0.16}] [expr {$strap + 0.13}] [expr {$ntap_y + 0.3}]
-            via m2contact $strap $ry
-            if {$supply in $pg} { via m2contact $strap [land p_gates $supply $strap] }
-        }
-        set x [expr {$px1 + 3.2}]
-    }
+    # pfet parts
+    pfet_parts $px $p_edge $ntap_y $parts $pg
 
     foreach name {n_gates n_rails p_rails p_gates} { rails_to_columns $name $columns }
     return [expr {$ntap_y + 1.3}]

@@ -50,6 +50,15 @@ proc tap {type x0 x1 y} {
     rect metal1 [expr {$x0 + 0.05}] [expr {$y + 0.08}] [expr {$x1 - 0.05}] [expr {$y + 0.42}]
 }
 
+# Bounding box of one layer in the cell being edited
+proc layer_bbox {layer} {
+    box values -100 -100 100 100
+    select area $layer
+    set bbox [select bbox]
+    select clear
+    return $bbox
+}
+
 # Report Magic's own DRC count, then write the top cell's GDS
 proc finish {out} {
     select top cell

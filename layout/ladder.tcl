@@ -265,10 +265,7 @@ foreach node {1 2 3} {
     load $cell
     select top cell
     set bb [box values]
-    box values -100 -100 100 100
-    select area mimcap
-    set plate [select bbox]
-    select clear
+    set plate [layer_bbox mimcap]
     load ladder
     lassign $bb bx0 by0 bx1 by1
     set cell_w [expr {$bx1 - $bx0}]

@@ -200,10 +200,7 @@ set mos [device sky130_fd_pr__nfet_01v8_lvt w $mos_w l $mos_l nf 1]
 set mim [generate sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_l bconnect 0]
 load $mim
 select top cell
-box values -100 -100 100 100
-select area mimcap
-set plate [select bbox]
-select clear
+set plate [layer_bbox mimcap]
 
 cellname create regulator
 load regulator

@@ -16,10 +16,7 @@ proc device {model w l} {
     set cell [generate sky130_fd_pr__$model w $w l $l nf 1 guard 0 botc 0]
     load $cell
     select top cell
-    box values -100 -100 100 100
-    select area [expr {[string match nfet* $model] ? "ndiff" : "pdiff"}]
-    lassign [select bbox] x0 y0 x1 y1
-    select clear
+    lassign [layer_bbox [expr {[string match nfet* $model] ? "ndiff" : "pdiff"}]] x0 y0 x1 y1
     select area metal1
     set top [lindex [select bbox] 3]
     select clear

@@ -49,10 +49,7 @@ proc mos {type size x edge ends} {
     }
     load $cell
     select top cell
-    box values -100 -100 100 100
-    select area $channel
-    lassign [select bbox] gx0 gy0 gx1 gy1
-    select clear
+    lassign [layer_bbox $channel] gx0 gy0 gx1 gy1
     select area metal1
     lassign [select bbox] mx0 my0 mx1 my1
     select clear

@@ -19,10 +19,7 @@ proc segment {length} {
     set cell [generate sky130_fd_pr__res_high_po_0p69 w $width l $length guard 0]
     load $cell
     select top cell
-    box values -100 -100 100 100
-    select area xpolycontact
-    set ends [select bbox]
-    select clear
+    set ends [layer_bbox xpolycontact]
     set segments($length) [dict create cell $cell top [lindex $ends 3] head 2.16]
     return $segments($length)
 }

@@ -34,7 +34,7 @@ The driver's common mode must follow vcm. With en low vcm is at 0 V, so the serv
 
 Minimum, typical and maximum are over the three sign-off corners: tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). Typical is tt. Each figure is marked by its source:
 
-- E: the macro with its drawn and extracted ladder, the rest on its schematic netlists with estimated wire loads, in the CI run of `.ci/run` on a fresh clone at commit 4c06400 (2026-12-22, `signoff run signoff/hogpass.toml`, whose values equal those of the same command at commit 492bbc7).
+- E: the macro with its drawn and extracted ladder, the rest on its schematic netlists with estimated wire loads, in the CI run of `.ci/run` on a fresh clone at commit 4c06400 (2026-12-22, `signoff run signoff/hogpass.toml`, whose values equal those of the same command at commit 492bbc7). This is the build in which only the ladder was drawn, and the [README](../README.md) gives the figures with every leaf cell drawn.
 - M: the Verilog-A model, characterised and compared with the transistors in one session at each corner by the model testbench of the same run.
 - E (100 samples): the same netlists in 100 mismatch samples at tt, from `make mismatch` started at commit 5e842e1 (see [the mismatch record](mismatch.md)).
 - R: the long records, `make records` at commit ae41519 at tt (see [the records](records.md)). These are model curves with transistor points from the same run.
@@ -48,7 +48,7 @@ All filter figures are at the codes that the trim chose at that corner, which we
 | cutoff drift from the 27 C trim | as above | | 1.23 | 2.23 | % | E |
 | cutoff range by fc code | trimmed q code, fc 0 to 31, tt | 136.8 | | 408.8 | MHz | R (transistors) |
 | cutoff step per fc code | trimmed q code, tt | 3.20 | 3.56 | 3.82 | % | R (model) |
-| DC gain | | -0.55 | -0.01 | +0.22 | dB | E |
+| DC gain | codes trimmed at that corner, input CM at vcm | -0.55 | -0.01 | +0.22 | dB | E |
 | passband peaking above DC gain | up to 0.8 fc | | 0.00 | 0.00 | dB | E |
 | output noise, differential | 100 kHz to 500 MHz | 330 | 360 | 403 | uVrms | E |
 | HD3 | 150 mVpp at 50 MHz, worst of input CM at vcm and vcm +- 50 mV | -41.3 | -40.4 | -38.2 | dBc | E |
@@ -66,7 +66,7 @@ All filter figures are at the codes that the trim chose at that corner, which we
 | model DC gain against transistors | trimmed codes | | 0.05 | 0.12 | dB | M |
 | model output noise against transistors | tt | | -0.2 | | % | R |
 
-The wake-up row gives the smallest, the tt and the largest of the three corners' worst cases.
+The wake-up row gives the smallest, the tt and the largest of the three corners' worst cases. The DC gain falls below -1 dB with the input common mode 50 mV below vcm at tt and at ff_hot, and at ff_hot after a single trim at 27 C.
 
 ### Under mismatch
 
@@ -171,10 +171,10 @@ A Verilog-A model of gain, cutoff, noise and HD3, compiled with OpenVAF, is desc
 
 ## Not characterised
 
-- Only the ladder is drawn. The regulators, strings, bias, buffer and common-mode reference are simulated from their schematics with estimated wire loads, so the macro's area and the parasitics of those blocks are not known.
+- Every leaf cell is drawn and extracted, but the top level is not drawn, so the wiring between the cells carries estimated loads and the assembled macro's area is not known.
 - Temperature is covered at the corners' ends (0 C at ss, 85 C at ff, 27 C at tt), at the four crossings, and for the cutoff alone at 0, 27 and 85 C after a 27 C trim. Other figures are not swept over temperature, and the drift is simulated on the nominal circuit without mismatch.
 - HD3 is simulated at 150 mVpp and 50 MHz on transistors at each corner, and at two more points at tt. The amplitude and frequency curves come from the model, whose HD3 reads low.
-- Input common mode is checked at vcm and 50 mV either side, for HD3 only.
+- Input common mode is checked at vcm and 50 mV either side for HD3, and 50 mV below vcm for the DC gain.
 - Noise is from `.noise` on transistors and includes no supply or substrate noise from outside the macro. Noise on vf and vq reaches the differential output only through mismatch, and `.noise` runs on the nominal circuit.
 - Mismatch is ten samples per corner in CI and 100 at tt outside CI. No sample missed a row, and the spread at ss_cold and ff_hot rests on ten samples only.
 - Power-supply rejection, input impedance, output impedance, settling from large steps and the response to a code change while enabled are not characterised.
